@@ -1,0 +1,136 @@
+"""Measurements behind the chronosettle benches: settling, loop gain, noise, residue and codes."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+THRESHOLD_STEPS = (-5, -3, -1, 1, 3, 5)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _finite(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: empty or not finite")
+    return array
+
+
+# settling: last time the trace lies outside final +- band after start
+def settle_time(time, value, start, band, final=None):
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    if time.shape != value.shape or time.size < 3:
+        raise MeasureError("settle: time and value must be equal-length traces")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("settle: time is not monotonic")
+    if band <= 0:
+        raise MeasureError("settle: band must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("settle: start lies outside the trace")
+    if final is None:
+        final = value[-1]
+    after = time >= start
+    t, v = time[after], value[after]
+    outside = np.abs(v - final) > band
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(t) - 1:
+        raise MeasureError("settle: the trace never enters the band")
+    # interpolate the entry into the band between the last outside and the next inside sample
+    error0 = abs(v[last] - final) - band
+    error1 = abs(v[last + 1] - final) - band
+    fraction = error0 / (error0 - error1) if error0 != error1 else 0.0
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+# Middlebrook's combination of Tian's two injections
+def loop_gain(voltage_ratio, current_ratio):
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, gain):
+    frequency = _finite(frequency, "frequency")
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != frequency.shape or frequency.size < 3:
+        raise MeasureError("phase margin: frequency and gain must be equal-length sweeps")
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("phase margin: loop gain not finite")
+    if magnitude[0] <= 1.0:
+        raise MeasureError("phase margin: loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("phase margin: loop gain never falls to one")
+    index = int(below[0])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # negative feedback: the low-frequency phase is near 0, not near 180
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 45.0:
+        raise MeasureError("phase margin: low-frequency loop phase is not near 0 (positive feedback or a swapped sign)")
+    log_f = np.log10(frequency[index - 1 : index + 1])
+    log_m = np.log10(magnitude[index - 1 : index + 1])
+    fraction = log_m[0] / (log_m[0] - log_m[1])
+    crossing = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(180.0 + phase_at), float(crossing)
+
+
+def input_noise_uvrms(output_noise_v2, temperature_c, cs_total_f, gain=4.0):
+    if output_noise_v2 < 0 or cs_total_f <= 0 or not math.isfinite(output_noise_v2):
+        raise MeasureError("noise: output noise must be non-negative and Cs,tot positive")
+    temperature_k = temperature_c + 273.15
+    sampling = 2.0 * BOLTZMANN * temperature_k / cs_total_f
+    return 1e6 * math.sqrt(sampling + output_noise_v2 / gain**2)
+
+
+def ideal_code(vin, vref):
+    return sum(1 for step in THRESHOLD_STEPS if vin > step * vref / 8.0)
+
+
+def code_error(vin, vref, code, margin=0.060):
+    expected = ideal_code(vin, vref)
+    miss = abs(code - expected)
+    if miss == 0:
+        return False
+    if miss > 1:
+        return True
+    # one code off is redundancy's to absorb only near the threshold between the two
+    threshold = THRESHOLD_STEPS[min(code, expected)] * vref / 8.0
+    return abs(vin - threshold) > margin
+
+
+def residue_error(vin, vref, code, residue):
+    return residue - (4.0 * vin - (code - 3) * vref)
+
+
+def conversion_figures(records):
+    if not records:
+        raise MeasureError("conversion: no judged conversions")
+    errors = 0
+    worst = 0.0
+    for record in records:
+        vin, vref, code, residue = record
+        if not (0 <= code <= 6) or int(code) != code:
+            raise MeasureError(f"conversion: code {code} out of range")
+        errors += code_error(vin, vref, int(code))
+        worst = max(worst, abs(residue_error(vin, vref, int(code), residue)))
+    return errors, worst * 1e3
+
+
+def chord_error_pct(vin_low, residue_low, vin_high, residue_high, gain=4.0):
+    if vin_high == vin_low:
+        raise MeasureError("gain: chord ends coincide")
+    return 100.0 * abs((residue_high - residue_low) / (vin_high - vin_low) / gain - 1.0)
+
+
+def step_error_pct(residue_lower_code, residue_upper_code, vref):
+    if vref <= 0:
+        raise MeasureError("gain: Vref must be positive")
+    return 100.0 * abs((residue_lower_code - residue_upper_code) / vref - 1.0)

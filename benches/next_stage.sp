@@ -1,0 +1,109 @@
+* Second-stage sampler as a load on the residue
+
+.subckt next_stage_inv in out vdd vss wn=0.42 wp=0.84 l=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends next_stage_inv
+
+.subckt next_stage_nand2 a b out vdd vss wn=0.84 wp=0.84
+xna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends next_stage_nand2
+
+.subckt next_stage_nor2 a b out vdd vss wn=0.42 wp=1.68
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends next_stage_nor2
+
+.subckt next_stage_tgate a b en enb vdd vss wn=1 wp=2
+xn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends next_stage_tgate
+
+
+* Bootstrap for the input switch, charged while phi2e is low
+.subckt next_stage_boot vdd vss ck ckb vin gate
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* estimated bottom-plate parasitic of the 100 fF capacitor and gate wire load
+cbot bot vss 3f
+cwg gate vss 3f
+xmc top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbot bot ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmctlp ctl ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmcas gate vdd off vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoff off ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmctln ctl ck bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma bot gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends next_stage_boot
+
+.subckt next_stage vdd vss inp inn phi2e vrefp vrefn vcm dsel botp botn topp topn
+
+* top-plate clock
+xc1 phi2e n1 vdd vss next_stage_inv
+xc2 n1 n2 vdd vss next_stage_inv wn=1 wp=2
+xc3 n2 n3 vdd vss next_stage_inv wn=1 wp=2
+
+* The bottom plates stay on the residue for about 1 to 2 ns after the top
+* plates open, so the voltage across the capacitors holds the sample exactly
+* and can be read from 193.3 to 194 ns. Opening them at once would let the
+* bottom-switch charge move the floating plates and spoil the reading through
+* the top-plate parasitic.
+xd1 n2 d1 vdd vss next_stage_inv l=0.7
+xd2 d1 d2 vdd vss next_stage_inv l=0.7
+xd3 d2 d3 vdd vss next_stage_inv l=0.7
+xd4 d3 d4 vdd vss next_stage_inv l=0.7
+xb1 d4 bb vdd vss next_stage_inv
+xb2 bb bt vdd vss next_stage_inv wn=1 wp=2
+
+* DAC connects about 1.5 ns after the bottom plates open
+xl1 bt l1 vdd vss next_stage_inv l=1
+xl2 l1 l2 vdd vss next_stage_inv l=1
+xl3 l2 l3 vdd vss next_stage_inv l=1
+xl4 l3 late vdd vss next_stage_inv l=1
+
+* DAC levels while phi2e is low
+xen n2 late en vdd vss next_stage_nor2
+xenb en enb vdd vss next_stage_inv
+xds dsel dselb vdd vss next_stage_inv
+xgpp en dsel gpp vdd vss next_stage_nand2
+xgpn enb dsel gpn vdd vss next_stage_nor2
+xgnn enb dselb gnn vdd vss next_stage_nor2
+xgnp en dselb gnp vdd vss next_stage_nand2
+xmpp botp gpp vrefp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpn botp gpn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnn botn gnn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp botn gnp vrefp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Bootstrapped input switches, about 350 ohm at ss. A transmission gate
+* nearly opens around 0.85 V at ss, 1.7 V and -20 C.
+xbtp vdd vss bt bb inp gatep next_stage_boot
+xbtn vdd vss bt bb inn gaten next_stage_boot
+xinp botp gatep inp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinn botn gaten inn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* top plates to vcm, about 16 kohm at ss, settled well inside the phase
+xtop topp vcm n2 n3 vdd vss next_stage_tgate wn=6 wp=4
+xton topn vcm n2 n3 vdd vss next_stage_tgate wn=6 wp=4
+
+* 250 fF a side as two 125 fF units
+xcp1 topp botp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcp2 topp botp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcn1 topn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcn2 topn botn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+
+* estimated bottom-plate parasitics and top-plate wire loads
+cbp botp vss 8f
+cbn botn vss 8f
+cwtp topp vss 3f
+cwtn topn vss 3f
+
+* estimated input load of the second-stage comparators
+ccmp inp vss 50f
+ccmn inn vss 50f
+
+.ends next_stage

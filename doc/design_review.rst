@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who worked concrete cases by hand. Each
+finding below was fixed in the plan before design started, and each names the run or test that now
+covers it. A second reading of the plan added findings 14 to 16. Where the covering run is not built
+yet, the finding stays on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Plain CMOS input switches at ss, 1.7 V, -20 C with the input at 0.85 V: both devices sit near
+       threshold, the on-resistance swings by kilohms and a 1 MHz tone distorts near -30 dBc. The same
+       dead zone hits a mid-rail DAC switch and the flip-around switch.
+     - blocker
+     - Bootstrapped input switches. The DAC is six half-unit segments switched only to vrefp or vrefn.
+       The flip-around switch and the output short are sized at ss, -20 C.
+     - ``switch_r`` (resistance and omega R C dR/R over 0.45 to 1.25 V) and ``sampler`` (HD3 of a
+       1 MHz tone through the transistor sampler)
+   * - 2
+     - The comparators see the input directly while the capacitors lag by their time constant. Ten
+       nanoseconds of lag at 4.4 mV/ns is 44 mV, which with the 60 mV threshold error exceeds the
+       100 mV redundancy.
+     - major
+     - Sampling lag below 2 ns at ss. The comparator clock follows the top-plate driver by 0.1 to
+       0.5 ns. Aperture error is budgeted at 13 mV.
+     - ``conversion`` tone segment (``aperture_error_mv``, ``tone_residue_peak_v``) and ``sampler``
+       (``sampling_lag_ns``)
+   * - 3
+     - The next stage sampling on phi2's falling edge also sees the charge of the flip-around and DAC
+       switches opening, 14 to 25 mV on the held residue.
+     - major
+     - The load samples on phi2e, 2 ns before phi2 falls. The residue figures read that held sample.
+     - ``gain`` and ``conversion`` read the held sample; ``conversion`` prints ``held_live_mv``
+   * - 4
+     - With the op-amp setting vcmi, an NMOS top-plate switch is off at ss or a PMOS pair's level
+       reaches 1.0 V at ff.
+     - major
+     - PMOS input pair, vcmi fixed at 0.40 V by the bench, NMOS top-plate switch counted in the lag.
+     - ``sampler`` (``top_plate_error_mv`` at 93 ns)
+   * - 5
+     - The ladder's 50 uA through a 50 Ohm reference source moves Vref by 2.5 mV, so D = +-3 residues
+       miss 4 Vin - D Vref by 15 mV.
+     - major
+     - 10 Ohm reference sources in the benches. Residue checks use Vref measured at the pins at the
+       sampling instant.
+     - ``conversion`` uses Vref at the pins; the run with 0 Ohm sources is not built yet
+   * - 6
+     - Gain budgeted at mid swing only. At 64 dB on the swing ends A beta is 336, a 0.30% error, and
+       the D = +3 chord reaches 0.46%.
+     - major
+     - A beta of 500 over the whole +-0.4 V single-ended swing, with gain boosting if needed. The
+       figure is the worst code chord over its full span.
+     - ``gain`` (chord per code) and ``opamp_gain`` (DC gain at 0.45, 0.85 and 1.25 V)
+   * - 7
+     - The largest amplify step is about 1.3 V, not 0.8 V: 0.4 V decided as D = +3 ends at -0.8 V from a
+       next stage still holding its own DAC level.
+     - major
+     - The settle stimulus is that step. Slewing is budgeted for 1.3 V, and Vsig = 0.65 V in the model.
+     - ``settle`` with the worst step, printed beside the budget model's prediction
+   * - 8
+     - A loop break at the flip-around node misses the CMFB loop. In amplify the summing and CMFB
+       control nodes have no DC path, so the operating point parks them and any margin looks good.
+     - major
+     - Break at amp_out/vres with the CMFB sensing vres. Bench-only 1 TOhm DC paths. The margin is
+       reported only with the outputs within 20 mV of vcm.
+     - ``loop`` (both margins, ``loop_gain_lf_db`` beside the ``gain`` figure)
+   * - 9
+     - A start-up bench of the bias core alone never shows an SC CMFB starting from empty capacitors,
+       and the first conversions of other benches fall inside its transient.
+     - major
+     - Start-up is the worse of bias and core from a 2 us ramp with clocks and of the bias alone on a
+       1 ms ramp. Every bench has its own warm-up.
+     - ``startup``, and the planted fault that cuts the start-up branch
+   * - 10
+     - The ramp as 64 serial conversions plus reruns runs 16 to 22 min on one core.
+     - major
+     - Four 16-step decks in parallel, and four conversions rerun at tight tolerance.
+     - ``ramp`` (wall time in the CI log)
+   * - 11
+     - Noise taken as inoise_total in amplify reads 295 to 517 uV and fails a 150 uV circuit.
+     - major
+     - The figure is sqrt(2kT/Cs,tot + onoise_total/16), 1 kHz to 10 GHz, with 1 TOhm across each Cf.
+     - ``noise`` (``noise_fstop_change_pct`` for 3 and 30 GHz) and ``tests/test_noise_integration.py``
+       (an RC with a known answer)
+   * - 12
+     - The SNDR budget summed to 59.5 dB instead of 59.3 dB.
+     - minor
+     - Table corrected.
+     - The model's SNDR (not built yet)
+   * - 13
+     - The settling table was not taken from the performance model, and Vsig was undefined.
+     - minor
+     - The budget model fills it at ss, with Vsig defined.
+     - ``model/budget.py`` and the ``settle`` bench's ``budget_settle_ns``
+   * - 14
+     - The chord within one code cancels the DAC term, so a segment 2 fF too large (a 12.8 mV step
+       error) passes the gain row.
+     - major
+     - The gain figure is the worse of the chord error and the step between adjacent codes at the same
+       input, against Vref.
+     - ``gain`` (``step_error_pct``), on the mismatch samples too
+   * - 15
+     - No corner runs hot at 1.7 V, where constant-gm overdrive is highest and the output cascodes have
+       least headroom.
+     - major
+     - An extra corner at ff, 1.7 V, 85 C with low resistors for settle, gain and conversion.
+     - Not built yet (listed on ``signoff/pending``)
+   * - 16
+     - The loop bench's 1 TOhm paths pull the summing nodes to the output level instead of vcmi, which
+       starves the PMOS pair and overstates the margin.
+     - major
+     - A 0.45 V source in series with each 1 TOhm path. Margins are reported only with the summing
+       nodes within 20 mV of vcmi too. The noise bench uses the same bias.
+     - ``loop`` (``loop_input_cm_error_mv``) and ``noise``

@@ -1,0 +1,170 @@
+* MDAC switches, bootstrap circuits and local clock drivers
+
+* Logic helpers, minimum length throughout
+
+.subckt switches_inv in out vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends switches_inv
+
+.subckt switches_nand2 a b out vdd vss wn=0.84 wp=0.84
+xna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends switches_nand2
+
+.subckt switches_nor2 a b out vdd vss wn=0.42 wp=1.68
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends switches_nor2
+
+.subckt switches_tgate a b en enb vdd vss wn=1 wp=2
+xn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends switches_tgate
+
+* One capacitor DAC bit, both sides. The positive bottom plate goes to vrefp
+* and the negative one to vrefn when sel is high, the other way round when low.
+.subckt switches_dac vdd vss ph2 ph2b sel vrefp vrefn bp bn
+xsel sel selb vdd vss switches_inv wn=0.42 wp=0.84
+xgpp ph2 sel gpp vdd vss switches_nand2
+xgpn ph2b sel gpn vdd vss switches_nor2
+xgnn ph2b selb gnn vdd vss switches_nor2
+xgnp ph2 selb gnp vdd vss switches_nand2
+
+* PMOS to vrefp, NMOS to vrefn. The PMOS is wide because its body sits at
+* vdd: at ss, 1.7 V and -20 C it gives about 2 kohm, the NMOS about 1 kohm.
+xmpp bp gpp vrefp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpn bp gpn vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnn bn gnn vrefn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnp bn gnp vrefp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends switches_dac
+
+* Bootstrap: the capacitor is charged to vdd while ck is low and is placed
+* between vin and the switch gates while ck is high.
+.subckt switches_boot vdd vss ck ckb vin gate wcap=14
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
+* estimated bottom-plate parasitic, 0.06 fF/um^2 of plate
+cbot bot vss {0.06f*wcap*wcap}
+* estimated wire load on the gate net
+cwg gate vss 5f
+
+* charge phase
+xmc top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbot bot ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmctlp ctl ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* The gate reaches vin + vdd, so a cascode with its gate at vdd keeps the
+* pull-down device inside its voltage rating.
+xmcas gate vdd off vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoff off ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* track phase
+xmctln ctl ck bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma bot gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends switches_boot
+
+
+.subckt switches vdd vss phi1 phi1e phi2 vinp vinn vcmi vrefp vrefn sel1 sel2 sel3 sel4 sel5 sel6
++ sump sumn bfp bfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6 aoutp aoutn vresp vresn
++ clkc ph1d ph2d
+
+* clock receivers
+xrx1 phi1 phi1b vdd vss switches_inv
+xrx1e phi1e phi1eb vdd vss switches_inv
+xrx2 phi2 phi2b vdd vss switches_inv
+
+* Non-overlap: each phase-1 driver waits for ph2 to be low and ph2 waits
+* for ph1, so a skewed or overlapping bench clock cannot short the phases.
+xno1 phi1b ph2 ph1x vdd vss switches_nor2
+xno1e phi1eb ph2 topx vdd vss switches_nor2
+xno2 phi2b ph1 ph2x vdd vss switches_nor2
+
+* phase 1 drivers
+xd1a ph1x ph1b vdd vss switches_inv wn=1.5 wp=3
+xd1b ph1b ph1 vdd vss switches_inv wn=2 wp=4
+
+* top-plate gate driver
+xdta topx topb vdd vss switches_inv wn=1 wp=2
+xdtb topb topgate vdd vss switches_inv wn=3 wp=6
+
+* phase 2 drivers
+xd2a ph2x ph2b vdd vss switches_inv wn=1.5 wp=3
+xd2b ph2b ph2 vdd vss switches_inv wn=3 wp=6
+
+* Comparator clock, three stages off the top-plate gate itself, so the
+* comparators fire only once the top plates are open.
+xck1 topgate clka vdd vss switches_inv wn=0.42 wp=0.84
+xck2 clka clkb vdd vss switches_inv wn=1 wp=2
+xck3 clkb clkc vdd vss switches_inv wn=3 wp=6
+
+* CMFB clocks
+xcm1a ph1 ph1db vdd vss switches_inv wn=0.42 wp=0.84
+xcm1b ph1db ph1d vdd vss switches_inv wn=1 wp=2
+xcm2a ph2 ph2db vdd vss switches_inv wn=0.42 wp=0.84
+xcm2b ph2db ph2d vdd vss switches_inv wn=1 wp=2
+
+* estimated wire loads on the clock nets
+cwph1 ph1 vss 5f
+cwph1b ph1b vss 5f
+cwph2 ph2 vss 5f
+cwph2b ph2b vss 5f
+cwtop topgate vss 5f
+cwclk clkc vss 10f
+cwph1d ph1d vss 3f
+cwph2d ph2d vss 3f
+
+* bootstraps
+xbootp vdd vss ph1 ph1b vinp gatep switches_boot
+xbootn vdd vss ph1 ph1b vinn gaten switches_boot
+
+* Input switches, 2 um for every 125 fF unit so each branch has the same RC
+* (about 60 ohm for the side at ss, 12 ohm change over the input range)
+xsfp bfp gatep vinp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp1 bp1 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 bp2 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp3 bp3 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp4 bp4 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp5 bp5 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp6 bp6 gatep vinp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsfn bfn gaten vinn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn1 bn1 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 bn2 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn3 bn3 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn4 bn4 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn5 bn5 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn6 bn6 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* top-plate switches to vcmi
+xtp sump topgate vcmi vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtn sumn topgate vcmi vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Flip-around switches, bootstrapped from the residue side. A transmission
+* gate has a dead band near 0.85 V at ss, 1.7 V and -20 C (both devices near
+* threshold), so it cannot reach R Cf below 0.3 ns over the whole swing.
+xbootfp vdd vss ph2 ph2b vresp fgatep switches_boot wcap=7
+xbootfn vdd vss ph2 ph2b vresn fgaten switches_boot wcap=7
+xffp bfp fgatep vresp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xffn bfn fgaten vresn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output short, about 17 kohm at ss near 0.85 V, which is enough to hold the
+* outputs together against the op-amp output resistance during reset
+xshort aoutp aoutn ph1 ph1b vdd vss switches_tgate wn=6 wp=4
+
+* DAC bits
+xdac1 vdd vss ph2 ph2b sel1 vrefp vrefn bp1 bn1 switches_dac
+xdac2 vdd vss ph2 ph2b sel2 vrefp vrefn bp2 bn2 switches_dac
+xdac3 vdd vss ph2 ph2b sel3 vrefp vrefn bp3 bn3 switches_dac
+xdac4 vdd vss ph2 ph2b sel4 vrefp vrefn bp4 bn4 switches_dac
+xdac5 vdd vss ph2 ph2b sel5 vrefp vrefn bp5 bn5 switches_dac
+xdac6 vdd vss ph2 ph2b sel6 vrefp vrefn bp6 bn6 switches_dac
+
+* estimated wire loads on the residue nodes
+cwresp vresp vss 3f
+cwresn vresn vss 3f
+
+.ends switches

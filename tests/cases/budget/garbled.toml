@@ -1,0 +1,2 @@
+[stage
+bits = 10
