@@ -6,14 +6,13 @@ bias start-up on a 1 ms and a 2 us supply ramp
 .param tslow=1m tfast=2u
 vslow vdds 0 pwl(0 0 {tslow} {vdd})
 vfast vddf 0 pwl(0 0 {tfast} {vdd})
-xslow vdds 0 vbps vbns vcps vcns vboostps vboostns vrefcms bias
-xfast vddf 0 vbpf vbnf vcpf vcnf vboostpf vboostnf vrefcmf bias
+xslow vdds 0 vbps vbns vcps vboostps vboostns vrefcms bias
+xfast vddf 0 vbpf vbnf vcpf vboostpf vboostnf vrefcmf bias
 
 .control
 tran 10n 1.05m 0 200n
-let tend = 1.05e-3
 
-* 95 % points of the two ramps
+* 95 % points of the two ramps, from tslow and tfast above
 let t95s = 0.95 * 1e-3
 let t95f = 0.95 * 2e-6
 
@@ -33,7 +32,7 @@ foreach line vbp vcp vboostp
     let worst = last
   end
 end
-foreach line vbn vcn vboostn vrefcm
+foreach line vbn vboostn vrefcm
   let x = v({$line}s)
   let bad = abs(x - x[length(x) - 1]) gt 0.01 * abs(x[length(x) - 1])
   let last = vecmax(time * bad) - t95s

@@ -9,10 +9,12 @@ Rclk clk_source clk 200
 * One comparator for each threshold and sign of the overdrive
 * The input starts 50 mV on the other side of the threshold, so q must flip on
 * the second clock edge, and steps to 1 mV overdrive while the clock is low.
+* All four gates see 50 Ohm, so their kickback is balanced and the overdrive
+* at the decision really is 1 mV.
 Vrefp_p1 refp_source_p1 0 0.6000
-Rrefp_p1 refp_source_p1 refp_p1 10
+Rrefp_p1 refp_source_p1 refp_p1 50
 Vrefn_p1 refn_source_p1 0 1.1000
-Rrefn_p1 refn_source_p1 refn_p1 10
+Rrefn_p1 refn_source_p1 refn_p1 50
 Vinp_p1 inp_source_p1 0 pwl(0 0.5750 17n 0.5750 18n 0.6005)
 Rinp_p1 inp_source_p1 inp_p1 50
 Vinn_p1 inn_source_p1 0 pwl(0 1.1250 17n 1.1250 18n 1.0995)
@@ -21,9 +23,9 @@ Xp1 vdd 0 clk inp_p1 inn_p1 refp_p1 refn_p1 q_p1 comparator
 Cload_p1 q_p1 0 3f
 
 Vrefp_n1 refp_source_n1 0 0.6000
-Rrefp_n1 refp_source_n1 refp_n1 10
+Rrefp_n1 refp_source_n1 refp_n1 50
 Vrefn_n1 refn_source_n1 0 1.1000
-Rrefn_n1 refn_source_n1 refn_n1 10
+Rrefn_n1 refn_source_n1 refn_n1 50
 Vinp_n1 inp_source_n1 0 pwl(0 0.6250 17n 0.6250 18n 0.5995)
 Rinp_n1 inp_source_n1 inp_n1 50
 Vinn_n1 inn_source_n1 0 pwl(0 1.0750 17n 1.0750 18n 1.1005)
@@ -32,9 +34,9 @@ Xn1 vdd 0 clk inp_n1 inn_n1 refp_n1 refn_n1 q_n1 comparator
 Cload_n1 q_n1 0 3f
 
 Vrefp_p2 refp_source_p2 0 0.7000
-Rrefp_p2 refp_source_p2 refp_p2 10
+Rrefp_p2 refp_source_p2 refp_p2 50
 Vrefn_p2 refn_source_p2 0 1.0000
-Rrefn_p2 refn_source_p2 refn_p2 10
+Rrefn_p2 refn_source_p2 refn_p2 50
 Vinp_p2 inp_source_p2 0 pwl(0 0.6750 17n 0.6750 18n 0.7005)
 Rinp_p2 inp_source_p2 inp_p2 50
 Vinn_p2 inn_source_p2 0 pwl(0 1.0250 17n 1.0250 18n 0.9995)
@@ -43,9 +45,9 @@ Xp2 vdd 0 clk inp_p2 inn_p2 refp_p2 refn_p2 q_p2 comparator
 Cload_p2 q_p2 0 3f
 
 Vrefp_n2 refp_source_n2 0 0.7000
-Rrefp_n2 refp_source_n2 refp_n2 10
+Rrefp_n2 refp_source_n2 refp_n2 50
 Vrefn_n2 refn_source_n2 0 1.0000
-Rrefn_n2 refn_source_n2 refn_n2 10
+Rrefn_n2 refn_source_n2 refn_n2 50
 Vinp_n2 inp_source_n2 0 pwl(0 0.7250 17n 0.7250 18n 0.6995)
 Rinp_n2 inp_source_n2 inp_n2 50
 Vinn_n2 inn_source_n2 0 pwl(0 0.9750 17n 0.9750 18n 1.0005)
@@ -54,9 +56,9 @@ Xn2 vdd 0 clk inp_n2 inn_n2 refp_n2 refn_n2 q_n2 comparator
 Cload_n2 q_n2 0 3f
 
 Vrefp_p3 refp_source_p3 0 0.8000
-Rrefp_p3 refp_source_p3 refp_p3 10
+Rrefp_p3 refp_source_p3 refp_p3 50
 Vrefn_p3 refn_source_p3 0 0.9000
-Rrefn_p3 refn_source_p3 refn_p3 10
+Rrefn_p3 refn_source_p3 refn_p3 50
 Vinp_p3 inp_source_p3 0 pwl(0 0.7750 17n 0.7750 18n 0.8005)
 Rinp_p3 inp_source_p3 inp_p3 50
 Vinn_p3 inn_source_p3 0 pwl(0 0.9250 17n 0.9250 18n 0.8995)
@@ -65,9 +67,9 @@ Xp3 vdd 0 clk inp_p3 inn_p3 refp_p3 refn_p3 q_p3 comparator
 Cload_p3 q_p3 0 3f
 
 Vrefp_n3 refp_source_n3 0 0.8000
-Rrefp_n3 refp_source_n3 refp_n3 10
+Rrefp_n3 refp_source_n3 refp_n3 50
 Vrefn_n3 refn_source_n3 0 0.9000
-Rrefn_n3 refn_source_n3 refn_n3 10
+Rrefn_n3 refn_source_n3 refn_n3 50
 Vinp_n3 inp_source_n3 0 pwl(0 0.8250 17n 0.8250 18n 0.7995)
 Rinp_n3 inp_source_n3 inp_n3 50
 Vinn_n3 inn_source_n3 0 pwl(0 0.8750 17n 0.8750 18n 0.9005)
@@ -76,9 +78,9 @@ Xn3 vdd 0 clk inp_n3 inn_n3 refp_n3 refn_n3 q_n3 comparator
 Cload_n3 q_n3 0 3f
 
 Vrefp_p4 refp_source_p4 0 0.9000
-Rrefp_p4 refp_source_p4 refp_p4 10
+Rrefp_p4 refp_source_p4 refp_p4 50
 Vrefn_p4 refn_source_p4 0 0.8000
-Rrefn_p4 refn_source_p4 refn_p4 10
+Rrefn_p4 refn_source_p4 refn_p4 50
 Vinp_p4 inp_source_p4 0 pwl(0 0.8750 17n 0.8750 18n 0.9005)
 Rinp_p4 inp_source_p4 inp_p4 50
 Vinn_p4 inn_source_p4 0 pwl(0 0.8250 17n 0.8250 18n 0.7995)
@@ -87,9 +89,9 @@ Xp4 vdd 0 clk inp_p4 inn_p4 refp_p4 refn_p4 q_p4 comparator
 Cload_p4 q_p4 0 3f
 
 Vrefp_n4 refp_source_n4 0 0.9000
-Rrefp_n4 refp_source_n4 refp_n4 10
+Rrefp_n4 refp_source_n4 refp_n4 50
 Vrefn_n4 refn_source_n4 0 0.8000
-Rrefn_n4 refn_source_n4 refn_n4 10
+Rrefn_n4 refn_source_n4 refn_n4 50
 Vinp_n4 inp_source_n4 0 pwl(0 0.9250 17n 0.9250 18n 0.8995)
 Rinp_n4 inp_source_n4 inp_n4 50
 Vinn_n4 inn_source_n4 0 pwl(0 0.7750 17n 0.7750 18n 0.8005)
@@ -98,9 +100,9 @@ Xn4 vdd 0 clk inp_n4 inn_n4 refp_n4 refn_n4 q_n4 comparator
 Cload_n4 q_n4 0 3f
 
 Vrefp_p5 refp_source_p5 0 1.0000
-Rrefp_p5 refp_source_p5 refp_p5 10
+Rrefp_p5 refp_source_p5 refp_p5 50
 Vrefn_p5 refn_source_p5 0 0.7000
-Rrefn_p5 refn_source_p5 refn_p5 10
+Rrefn_p5 refn_source_p5 refn_p5 50
 Vinp_p5 inp_source_p5 0 pwl(0 0.9750 17n 0.9750 18n 1.0005)
 Rinp_p5 inp_source_p5 inp_p5 50
 Vinn_p5 inn_source_p5 0 pwl(0 0.7250 17n 0.7250 18n 0.6995)
@@ -109,9 +111,9 @@ Xp5 vdd 0 clk inp_p5 inn_p5 refp_p5 refn_p5 q_p5 comparator
 Cload_p5 q_p5 0 3f
 
 Vrefp_n5 refp_source_n5 0 1.0000
-Rrefp_n5 refp_source_n5 refp_n5 10
+Rrefp_n5 refp_source_n5 refp_n5 50
 Vrefn_n5 refn_source_n5 0 0.7000
-Rrefn_n5 refn_source_n5 refn_n5 10
+Rrefn_n5 refn_source_n5 refn_n5 50
 Vinp_n5 inp_source_n5 0 pwl(0 1.0250 17n 1.0250 18n 0.9995)
 Rinp_n5 inp_source_n5 inp_n5 50
 Vinn_n5 inn_source_n5 0 pwl(0 0.6750 17n 0.6750 18n 0.7005)
@@ -120,9 +122,9 @@ Xn5 vdd 0 clk inp_n5 inn_n5 refp_n5 refn_n5 q_n5 comparator
 Cload_n5 q_n5 0 3f
 
 Vrefp_p6 refp_source_p6 0 1.1000
-Rrefp_p6 refp_source_p6 refp_p6 10
+Rrefp_p6 refp_source_p6 refp_p6 50
 Vrefn_p6 refn_source_p6 0 0.6000
-Rrefn_p6 refn_source_p6 refn_p6 10
+Rrefn_p6 refn_source_p6 refn_p6 50
 Vinp_p6 inp_source_p6 0 pwl(0 1.0750 17n 1.0750 18n 1.1005)
 Rinp_p6 inp_source_p6 inp_p6 50
 Vinn_p6 inn_source_p6 0 pwl(0 0.6250 17n 0.6250 18n 0.5995)
@@ -131,9 +133,9 @@ Xp6 vdd 0 clk inp_p6 inn_p6 refp_p6 refn_p6 q_p6 comparator
 Cload_p6 q_p6 0 3f
 
 Vrefp_n6 refp_source_n6 0 1.1000
-Rrefp_n6 refp_source_n6 refp_n6 10
+Rrefp_n6 refp_source_n6 refp_n6 50
 Vrefn_n6 refn_source_n6 0 0.6000
-Rrefn_n6 refn_source_n6 refn_n6 10
+Rrefn_n6 refn_source_n6 refn_n6 50
 Vinp_n6 inp_source_n6 0 pwl(0 1.1250 17n 1.1250 18n 1.0995)
 Rinp_n6 inp_source_n6 inp_n6 50
 Vinn_n6 inn_source_n6 0 pwl(0 0.5750 17n 0.5750 18n 0.6005)
@@ -144,72 +146,24 @@ Cload_n6 q_n6 0 3f
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(q_p1) v(q_n1) v(q_p2) v(q_n2) v(q_p3) v(q_n3) v(q_p4) v(q_n4) v(q_p5) v(q_n5) v(q_p6) v(q_n6)
-tran 2p 40n
+tran 10p 40n
 
 * Decision time from clk to q, both at half the supply
 meas tran supply find v(clk) at=14n
 let half = supply/2
 meas tran clock_edge when v(clk)=$&half rise=2
 let worst = 0
-meas tran q_edge_p1 when v(q_p1)=$&half rise=1 td=20n
-let delay = q_edge_p1 - clock_edge
-if delay > worst
-  let worst = delay
+foreach name p1 p2 p3 p4 p5 p6
+  meas tran edge when v(q_$name)=$&half rise=1 td=20n
+  if edge - clock_edge > worst
+    let worst = edge - clock_edge
+  end
 end
-meas tran q_edge_n1 when v(q_n1)=$&half fall=1 td=20n
-let delay = q_edge_n1 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_p2 when v(q_p2)=$&half rise=1 td=20n
-let delay = q_edge_p2 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_n2 when v(q_n2)=$&half fall=1 td=20n
-let delay = q_edge_n2 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_p3 when v(q_p3)=$&half rise=1 td=20n
-let delay = q_edge_p3 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_n3 when v(q_n3)=$&half fall=1 td=20n
-let delay = q_edge_n3 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_p4 when v(q_p4)=$&half rise=1 td=20n
-let delay = q_edge_p4 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_n4 when v(q_n4)=$&half fall=1 td=20n
-let delay = q_edge_n4 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_p5 when v(q_p5)=$&half rise=1 td=20n
-let delay = q_edge_p5 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_n5 when v(q_n5)=$&half fall=1 td=20n
-let delay = q_edge_n5 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_p6 when v(q_p6)=$&half rise=1 td=20n
-let delay = q_edge_p6 - clock_edge
-if delay > worst
-  let worst = delay
-end
-meas tran q_edge_n6 when v(q_n6)=$&half fall=1 td=20n
-let delay = q_edge_n6 - clock_edge
-if delay > worst
-  let worst = delay
+foreach name n1 n2 n3 n4 n5 n6
+  meas tran edge when v(q_$name)=$&half fall=1 td=20n
+  if edge - clock_edge > worst
+    let worst = edge - clock_edge
+  end
 end
 let decision = worst*1e9
 echo "decision_ns = $&decision"

@@ -304,7 +304,7 @@ let warmup = 2
 let statics = 16
 let tones = 5
 let period = 200e-9
-let vhalf = vdd/2
+let vhalf = vecmax(v(vddsrc))/2
 echo "" > conversions.txt
 let j = warmup
 while j < warmup + statics + tones

@@ -134,3 +134,17 @@ def step_error_pct(residue_lower_code, residue_upper_code, vref):
     if vref <= 0:
         raise MeasureError("gain: Vref must be positive")
     return 100.0 * abs((residue_lower_code - residue_upper_code) / vref - 1.0)
+
+
+# start-up: the first judged instant from which every later one holds
+def first_lasting(times, good):
+    times = _finite(times, "times")
+    good = [bool(value) for value in good]
+    if len(good) != times.size or not good:
+        raise MeasureError("start-up: times and verdicts differ in length")
+    if not good[-1]:
+        raise MeasureError("start-up: the last judged instant still fails; the circuit did not start")
+    index = len(good)
+    while index > 0 and good[index - 1]:
+        index -= 1
+    return float(times[index])

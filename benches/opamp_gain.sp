@@ -6,8 +6,8 @@ op-amp DC differential gain across the output swing
 
 vamp vdda 0 {vdd}
 vbias vddb 0 {vdd}
-xbias vddb 0 vbp vbn vcp vcn vboostp vboostn vref_cm bias
-xamp vdda 0 inp inn outp outn cmc vbp vbn vcp vcn vboostp vboostn opamp
+xbias vddb 0 vbp vbn vcp vboostp vboostn vref_cm bias
+xamp vdda 0 inp inn outp outn cmc vbp vbn vcp vboostp vboostn opamp
 
 * input common mode at vcmi
 vcmi vcmi 0 0.4

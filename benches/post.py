@@ -208,9 +208,45 @@ def conversion(folder, vdd):
         print(f"power_mw = {values['power_mw']:.4f}")
 
 
+def startup(folder):
+    values = read_values(folder / "post.txt")
+    records = read_records(folder / "startup_core.txt", ["kind", "time", "vin", "vref", "cm", "residue"])
+    times, good = [], []
+    for record in records:
+        # forced D = +1
+        error = measure.residue_error(record["vin"], record["vref"], 4, record["residue"])
+        times.append(record["time"])
+        good.append(abs(record["cm"] - 0.85) <= 0.020 and abs(error) <= 6.4e-3)
+    started = True
+    try:
+        core = measure.first_lasting(times, good) - values["core_ramp_end"]
+    except MeasureError as error:
+        print(f"core: {error}", file=sys.stderr)
+        core, started = values["core_end"] - values["core_ramp_end"], False
+    print(f"core_ready_us = {(core + values['core_ramp_end']) * 1e6:.3f}")
+
+    # the bias alone must reach the levels the MDAC's own bias holds at the end of the first run
+    trace = read_table(folder / "startup_bias.txt", 12)
+    lines = ("vbp", "vbn", "vcp", "vboostp", "vboostn", "vref_cm")
+    bias = 0.0
+    for column, line in zip(range(1, 12, 2), lines):
+        reference = values[f"ref_{line}"]
+        try:
+            seconds = measure.settle_time(trace[:, column - 1], trace[:, column], values["bias_ramp_end"], 0.01 * abs(reference), final=reference)
+        except MeasureError as error:
+            print(f"bias line {line}: {error}", file=sys.stderr)
+            seconds, started = values["bias_end"] - values["bias_ramp_end"], False
+        bias = max(bias, seconds)
+    # a circuit that never started prints the simulated time after the ramp, a lower bound
+    print(f"startup_reached = {int(started)}")
+    print(f"core_startup_us = {max(core, 0.0) * 1e6:.3f}")
+    print(f"bias_startup_us = {bias * 1e6:.3f}")
+    print(f"startup_us = {max(core, bias, 0.0) * 1e6:.3f}")
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("settle", "gain", "loop", "noise", "conversion"):
-        print("usage: post.py settle|gain|loop|noise|conversion", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("settle", "gain", "loop", "noise", "conversion", "startup"):
+        print("usage: post.py settle|gain|loop|noise|conversion|startup", file=sys.stderr)
         return 2
     try:
         folder = run_dir()

@@ -48,11 +48,11 @@ cph2d ph2d 0 20f
 .control
 * top plates settle with a full-scale DC input
 tran 0.05n 94n
-meas tran topp find v(sump) at=93n
-meas tran topn find v(sumn) at=93n
-let top_plate_error_mv = 1000 * abs(topp - 0.4)
-if abs(topn - 0.4) > abs(topp - 0.4)
-  let top_plate_error_mv = 1000 * abs(topn - 0.4)
+meas tran sump_v find v(sump) at=93n
+meas tran sumn_v find v(sumn) at=93n
+let top_plate_error_mv = 1000 * abs(sump_v - 0.4)
+if abs(sumn_v - 0.4) > abs(sump_v - 0.4)
+  let top_plate_error_mv = 1000 * abs(sumn_v - 0.4)
 end
 echo "top_plate_error_mv = $&top_plate_error_mv"
 

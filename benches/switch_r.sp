@@ -26,9 +26,11 @@ xsw vdd 0 phi1 phi1e phi2 vinp vinn vcmi vrefp vrefn sel sel sel sel sel sel
 .control
 tran 1n 1.1u
 let ron = (v(vinp) - v(bot)) / 80u
-meas tran r_min_ohm min ron from=50n to=1.05u
-meas tran r_max_ohm max ron from=50n to=1.05u
-let tracking_error = 2 * pi * 1e6 * r_max_ohm * 1p * (r_max_ohm - r_min_ohm) / r_max_ohm
+meas tran rmin min ron from=50n to=1.05u
+meas tran rmax max ron from=50n to=1.05u
+let r_min_ohm = rmin
+let r_max_ohm = rmax
+let tracking_error = 2 * pi * 1e6 * rmax * 1p * (rmax - rmin) / rmax
 echo "r_min_ohm = $&r_min_ohm"
 echo "r_max_ohm = $&r_max_ohm"
 echo "tracking_error = $&tracking_error"

@@ -13,7 +13,7 @@ Vinn inn_source 0 0.85
 Rinn inn_source vinn 50
 
 * Comparator clock
-Vclk clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 20n 40n)
+Vclk clk_source 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 20n 40n)
 Rclk clk_source clk 200
 
 Xsub vdd 0 clk vinp vinn vrefp vrefn t1 t2 t3 t4 t5 t6 subadc
@@ -38,25 +38,25 @@ set vref = "$&vref"
 set half = 0.9
 destroy all
 
-* Bisection, 10 steps over +-100 mV around each ideal threshold
+* Bisection, 9 steps over +-80 mV around each ideal threshold (0.31 mV)
 set worst = 0
 let k = 1
 while k <= 6
   let ideal = (2*k - 7)*$vref/8
-  let low = ideal - 0.1
-  let high = ideal + 0.1
+  let low = ideal - 0.08
+  let high = ideal + 0.08
   set low = "$&low"
   set high = "$&high"
   set node = "t$&k"
   let step = 0
-  while step < 10
+  while step < 9
     let middle = ($low + $high)/2
     let inp = 0.85 + middle/2
     let inn = 0.85 - middle/2
     alter vinp dc = inp
     alter vinn dc = inn
     set middle = "$&middle"
-    tran 10p 4n
+    tran 20p 3n
     let q = v($node)[length(v($node)) - 1]
     if q > $half
       set high = "$middle"

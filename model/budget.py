@@ -69,7 +69,7 @@ class Point:
 def settling_point(veff, ids, stage, coefficients, slope_factor, temperature_k, branch_ratio):
     co = stage["cf_pf"] * 1e-12
     cs = stage["cs_total_pf"] * 1e-12 - co
-    load = stage["load_pf"] * 1e-12
+    load = (stage["load_pf"] + stage["band_limit_pf"]) * 1e-12
     gain = stage["gain"]
     vsig = stage["vsig"]
     bits = stage["bits"]
@@ -111,9 +111,9 @@ def settling_point(veff, ids, stage, coefficients, slope_factor, temperature_k, 
 
 
 REQUIRED = {
-    "stage": ["bits", "gain", "cf_pf", "cs_total_pf", "load_pf", "vsig", "driver_delay_ns", "settle_limit_ns", "settle_target_ns"],
+    "stage": ["bits", "gain", "cf_pf", "cs_total_pf", "load_pf", "band_limit_pf", "vsig", "driver_delay_ns", "settle_limit_ns", "settle_target_ns"],
     "corner": ["name", "vdd", "temperature_c"],
-    "opamp": ["max_current_ma", "branch_ratio", "output_swing", "veff_min", "veff_max", "veff_points", "current_points"],
+    "opamp": ["max_current_ma", "current_spread", "branch_ratio", "output_swing", "veff_min", "veff_max", "veff_points", "current_points"],
 }
 
 
@@ -137,7 +137,7 @@ def load_design(path):
                     raise BudgetError(f"{path}: [{table}] {key} must be a string")
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise BudgetError(f"{path}: [{table}] {key} must be a number, not {value!r}")
-    for key in ("bits", "gain", "cf_pf", "cs_total_pf", "vsig", "max_current_ma", "vdd", "veff_min", "veff_max"):
+    for key in ("bits", "gain", "cf_pf", "cs_total_pf", "vsig", "max_current_ma", "current_spread", "vdd", "veff_min", "veff_max"):
         table = next(name for name, keys in REQUIRED.items() if key in keys)
         if design[table][key] <= 0:
             raise BudgetError(f"{path}: [{table}] {key} must be positive")
@@ -165,7 +165,8 @@ def sweep(design, coefficients):
     stage, corner, opamp = design["stage"], design["corner"], design["opamp"]
     temperature_k = corner["temperature_c"] + 273.15
     branch_ratio = opamp["branch_ratio"]
-    max_ids = opamp["max_current_ma"] * 1e-3 / (2.0 * (1.0 + branch_ratio))
+    # the current limit holds at the worst corner, where constant-gm bias runs highest
+    max_ids = opamp["max_current_ma"] * 1e-3 / opamp["current_spread"] / (2.0 * (1.0 + branch_ratio))
     points = []
     for veff in np.linspace(opamp["veff_min"], opamp["veff_max"], int(opamp["veff_points"])):
         if corner["vdd"] - 4.0 * veff < opamp["output_swing"]:
@@ -193,7 +194,7 @@ def report(design, point):
         f"kT/C constant (16kT at 400 K) = {ktc_constant_pf():.4e} pF",
         f"Cs,tot bound at this Veff = {cs_total_min_pf(stage['bits'], design['corner']['vdd'], point.veff):.3f} pF (design {stage['cs_total_pf']} pF)",
         f"Veff = {point.veff * 1e3:.1f} mV, V'eff = {point.veff_prime * 1e3:.1f} mV",
-        f"input-device current = {point.ids * 1e6:.1f} uA, op-amp current = {point.total_current * 1e3:.3f} mA",
+        f"input-device current = {point.ids * 1e6:.1f} uA, op-amp current = {point.total_current * 1e3:.3f} mA at ss",
         f"gm = {point.gm * 1e3:.2f} mS, Cpi = {point.cpi * 1e15:.0f} fF, Cpo = {point.cpo * 1e15:.0f} fF",
         f"beta = {point.beta:.3f}, Ceff = {point.ceff * 1e15:.0f} fF, loop unity gain = {point.unity_loop_hz / 1e6:.0f} MHz",
         f"slewing = {'yes' if point.slews else 'no'}, tslew = {point.tslew * 1e9:.2f} ns, ts,ns = {point.tsns * 1e9:.2f} ns",

@@ -15,8 +15,10 @@ from scipy.optimize import curve_fit
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 WIDTH_UM = 10.0
-LENGTH_UM = 0.5
 VEFF_REFERENCE = 0.175
+
+# the op-amp's input pair (PMOS) and output cascodes (NMOS) as drawn
+LENGTHS_UM = {"pfet": 0.18, "nfet": 0.25}
 
 CORNERS = {"tt": 27.0, "ss": -20.0}
 
@@ -32,7 +34,15 @@ def run_deck(deck, corner, temperature, out_dir):
         raise CharacteriseError(f"kit model library not found: {library}")
     data = out_dir / f"char_{corner}.txt"
     text = Path(deck).read_text()
-    for key, value in (("@LIB@", library), ("@CORNER@", corner), ("@TEMP@", temperature), ("@OUT@", data)):
+    fields = (
+        ("@LIB@", library),
+        ("@CORNER@", corner),
+        ("@TEMP@", temperature),
+        ("@OUT@", data),
+        ("@LP@", LENGTHS_UM["pfet"]),
+        ("@LN@", LENGTHS_UM["nfet"]),
+    )
+    for key, value in fields:
         text = text.replace(key, str(value))
     run_deck_path = out_dir / f"characterise_{corner}.sp"
     run_deck_path.write_text(text)
@@ -67,13 +77,13 @@ def read_sweep(path):
     return result
 
 
-def ekv_current(vgs, vth, slope, mu_cox, thermal_voltage):
+def ekv_current(vgs, vth, slope, mu_cox, thermal_voltage, length_um):
     # moderate-inversion drain current: Ids = 2 n muCox W/L UT^2 ln(1 + e^x)^2, x = (Vgs - Vth)/(2 n UT)
     x = (vgs - vth) / (2.0 * slope * thermal_voltage)
-    return 2.0 * slope * mu_cox * (WIDTH_UM / LENGTH_UM) * thermal_voltage**2 * np.logaddexp(0.0, x) ** 2
+    return 2.0 * slope * mu_cox * (WIDTH_UM / length_um) * thermal_voltage**2 * np.logaddexp(0.0, x) ** 2
 
 
-def fit_device(sweep, temperature_c):
+def fit_device(sweep, temperature_c, length_um):
     thermal_voltage = BOLTZMANN * (temperature_c + 273.15) / CHARGE
     vgs, current, cgg, cdd = sweep.T
     current = np.abs(current)
@@ -85,7 +95,7 @@ def fit_device(sweep, temperature_c):
     vgs_fit, current_fit = vgs[usable], current[usable]
 
     def log_model(v, vth, slope, log_mu_cox):
-        return np.log(ekv_current(v, vth, slope, math.exp(log_mu_cox), thermal_voltage))
+        return np.log(ekv_current(v, vth, slope, math.exp(log_mu_cox), thermal_voltage, length_um))
 
     guess = [vgs_fit[np.argmin(np.abs(current_fit - 1e-6))], 1.4, math.log(1e-4)]
     (vth, slope, log_mu_cox), _ = curve_fit(log_model, vgs_fit, np.log(current_fit), p0=guess, maxfev=20000)
@@ -115,7 +125,7 @@ def fit_device(sweep, temperature_c):
 
 
 def coefficients(sweeps, temperature_c):
-    devices = {name: fit_device(sweep, temperature_c) for name, sweep in sweeps.items()}
+    devices = {name: fit_device(sweep, temperature_c, LENGTHS_UM[name]) for name, sweep in sweeps.items()}
 
     # PMOS input pair: Cpi per amp of input-device current; the output node carries one NMOS and one PMOS cascode drain
     return {
@@ -135,7 +145,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out_dir = Path(arguments.out)
     out_dir.mkdir(parents=True, exist_ok=True)
-    result = {"width_um": WIDTH_UM, "length_um": LENGTH_UM, "veff_reference": VEFF_REFERENCE, "corners": {}}
+    result = {"width_um": WIDTH_UM, "length_um": LENGTHS_UM, "veff_reference": VEFF_REFERENCE, "corners": {}}
     try:
         for corner, temperature in CORNERS.items():
             data = run_deck(arguments.deck, corner, temperature, out_dir)

@@ -1,5 +1,5 @@
 * chronosettle device characterisation for the budget model
-* model/characterise.py fills in @LIB@, @CORNER@, @TEMP@ and @OUT@ and runs this deck in batch mode.
+* model/characterise.py fills in the @...@ fields and runs this deck in batch mode.
 .lib @LIB@ @CORNER@
 .temp @TEMP@
 .option gmin=1e-15
@@ -7,13 +7,13 @@
 * nfet, source at ground, drain held in saturation
 vgn gn 0 dc 0.5 ac 0
 vdn dn 0 dc 0.9 ac 0
-xmn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=@LN@ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pfet, mirrored about a 1.8 V rail
 vsp sp 0 dc 1.8
 vgp gp 0 dc 1.3 ac 0
 vdp dp 0 dc 0.9 ac 0
-xmp dp gp sp sp sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp dp gp sp sp sky130_fd_pr__pfet_01v8 w=10 l=@LP@ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

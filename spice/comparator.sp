@@ -4,13 +4,16 @@
 
 * Tail
 * Kept weak on purpose. A slower collapse spreads the input pairs' gate charge
-* over about 100 ps, which cuts the kick through the 50 Ohm input source.
+* over a longer time, which cuts the kick through the input source resistance
+* of the bench. That kick alone moved the outer thresholds by about 20 mV with
+* a 4 um tail and by 10 mV with this one, which still decides a 1 mV overdrive
+* within 1.6 ns at ss.
 Mtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * Input pairs
 * The left side sums inp and refn and the right side inn and refp, so the two
 * sides carry equal current exactly when inp - inn equals refp - refn.
-* 4 x 0.5 um keeps each Vth sigma near 2.4 mV (Pelgrom), about 7 mV at the input.
+* 4 x 0.5 um keeps each Vth sigma near 2.8 mV (Pelgrom), 6 to 8 mV at the input.
 M1 left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 M2 left refn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 M3 right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
@@ -24,6 +27,7 @@ M7 outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} p
 M8 outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * Reset to vdd while clk is low
+* Small, they have the whole of phi1 to restore the nodes
 M9 outl clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M10 outr clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M11 left clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -43,6 +47,7 @@ M20 resetb outrb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={
 
 * NAND latch
 * setb low sets q, resetb low clears it, both high during reset holds it.
+* 1 um devices drive the encoder input and its wire.
 M21 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M22 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M23 q qb setn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}

@@ -1,12 +1,19 @@
 * MDAC switches, bootstrap circuits and local clock drivers
 
-* Logic helpers, minimum length throughout
+* Logic helpers, minimum length unless noted
 
 .subckt switches_inv in out vdd vss wn=0.42 wp=0.84
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends switches_inv
 
+* Slow inverter for short delays (0.5 um length, about 0.1 ns a stage)
+.subckt switches_inv_long in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends switches_inv_long
+
+* series NMOS doubled for a balanced edge
 .subckt switches_nand2 a b out vdd vss wn=0.84 wp=0.84
 xna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -14,6 +21,7 @@ xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends switches_nand2
 
+* series PMOS at four times minimum for a balanced edge
 .subckt switches_nor2 a b out vdd vss wn=0.42 wp=1.68
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -29,6 +37,7 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 * One capacitor DAC bit, both sides. The positive bottom plate goes to vrefp
 * and the negative one to vrefn when sel is high, the other way round when low.
 .subckt switches_dac vdd vss ph2 ph2b sel vrefp vrefn bp bn
+* minimum-size select inverter, the select is static during phase 2
 xsel sel selb vdd vss switches_inv wn=0.42 wp=0.84
 xgpp ph2 sel gpp vdd vss switches_nand2
 xgpn ph2b sel gpn vdd vss switches_nor2
@@ -44,25 +53,28 @@ xmnp bn gnp vrefp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 .ends switches_dac
 
 * Bootstrap: the capacitor is charged to vdd while ck is low and is placed
-* between vin and the switch gates while ck is high.
-.subckt switches_boot vdd vss ck ckb vin gate wcap=14
+* between vin and the switch gates while ck is high. Its bottom plate is
+* grounded by botoff, which rises only after the gate has gone low, because
+* grounding it while the gate is still high pulls vin down through xma.
+.subckt switches_boot vdd vss ck ckb botoff vin gate wcap=14
 xcb top bot sky130_fd_pr__cap_mim_m3_1 w={wcap} l={wcap}
 * estimated bottom-plate parasitic, 0.06 fF/um^2 of plate
 cbot bot vss {0.06f*wcap*wcap}
 * estimated wire load on the gate net
 cwg gate vss 5f
 
-* charge phase
+* charge phase, 1 um recharges the capacitor well inside the 100 ns off phase
 xmc top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbot bot ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbot bot botoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* control pull-up, minimum size (only a gate to drive)
 xmctlp ctl ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * The gate reaches vin + vdd, so a cascode with its gate at vdd keeps the
-* pull-down device inside its voltage rating.
+* pull-down device inside its voltage rating. 2 um clears the gates in 0.2 ns.
 xmcas gate vdd off vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff off ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* track phase
+* track phase, 2 um on the gate and bottom-plate paths, gates up within 0.6 ns
 xmctln ctl ck bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma bot gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,7 +85,7 @@ xma bot gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 + sump sumn bfp bfn bp1 bp2 bp3 bp4 bp5 bp6 bn1 bn2 bn3 bn4 bn5 bn6 aoutp aoutn vresp vresn
 + clkc ph1d ph2d
 
-* clock receivers
+* Clock receivers, minimum size so the 200 ohm clock source sees only a few fF
 xrx1 phi1 phi1b vdd vss switches_inv
 xrx1e phi1e phi1eb vdd vss switches_inv
 xrx2 phi2 phi2b vdd vss switches_inv
@@ -84,25 +96,26 @@ xno1 phi1b ph2 ph1x vdd vss switches_nor2
 xno1e phi1eb ph2 topx vdd vss switches_nor2
 xno2 phi2b ph1 ph2x vdd vss switches_nor2
 
-* phase 1 drivers
+* phase 1 drivers, fan-out of about four into the bootstraps and the short
 xd1a ph1x ph1b vdd vss switches_inv wn=1.5 wp=3
 xd1b ph1b ph1 vdd vss switches_inv wn=2 wp=4
 
-* top-plate gate driver
+* top-plate gate driver, 3/6 um gives a 0.05 ns edge on the two 6 um switches
 xdta topx topb vdd vss switches_inv wn=1 wp=2
 xdtb topb topgate vdd vss switches_inv wn=3 wp=6
 
-* phase 2 drivers
+* phase 2 drivers, 3/6 um for the twelve DAC gates and both bootstraps
 xd2a ph2x ph2b vdd vss switches_inv wn=1.5 wp=3
 xd2b ph2b ph2 vdd vss switches_inv wn=3 wp=6
 
 * Comparator clock, three stages off the top-plate gate itself, so the
-* comparators fire only once the top plates are open.
+* comparators fire only once the top plates are open. Sized for about
+* 100 fF of comparator clock inputs, 0.17 to 0.3 ns after the gate falls.
 xck1 topgate clka vdd vss switches_inv wn=0.42 wp=0.84
 xck2 clka clkb vdd vss switches_inv wn=1 wp=2
 xck3 clkb clkc vdd vss switches_inv wn=3 wp=6
 
-* CMFB clocks
+* CMFB clocks, small loads
 xcm1a ph1 ph1db vdd vss switches_inv wn=0.42 wp=0.84
 xcm1b ph1db ph1d vdd vss switches_inv wn=1 wp=2
 xcm2a ph2 ph2db vdd vss switches_inv wn=0.42 wp=0.84
@@ -118,9 +131,13 @@ cwclk clkc vss 10f
 cwph1d ph1d vss 3f
 cwph2d ph2d vss 3f
 
-* bootstraps
-xbootp vdd vss ph1 ph1b vinp gatep switches_boot
-xbootn vdd vss ph1 ph1b vinn gaten switches_boot
+* bootstraps, bottom plates grounded about 0.2 ns after the gates fall
+xbd1a ph1 ph1late1 vdd vss switches_inv_long
+xbd1b ph1late1 ph1late vdd vss switches_inv_long
+xbd1 ph1 ph1late botoff1 vdd vss switches_nor2
+* 400 fF against about 40 fF on the gate net keeps the boost near 0.9 vdd
+xbootp vdd vss ph1 ph1b botoff1 vinp gatep switches_boot
+xbootn vdd vss ph1 ph1b botoff1 vinn gaten switches_boot
 
 * Input switches, 2 um for every 125 fF unit so each branch has the same RC
 * (about 60 ohm for the side at ss, 12 ohm change over the input range)
@@ -139,15 +156,20 @@ xsn4 bn4 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xsn5 bn5 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn6 bn6 gaten vinn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* top-plate switches to vcmi
+* Top-plate switches to vcmi, about 200 ohm at ss (settles far inside the
+* phase); larger would only add injected charge and summing-node parasitic
 xtp sump topgate vcmi vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtn sumn topgate vcmi vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Flip-around switches, bootstrapped from the residue side. A transmission
 * gate has a dead band near 0.85 V at ss, 1.7 V and -20 C (both devices near
 * threshold), so it cannot reach R Cf below 0.3 ns over the whole swing.
-xbootfp vdd vss ph2 ph2b vresp fgatep switches_boot wcap=7
-xbootfn vdd vss ph2 ph2b vresn fgaten switches_boot wcap=7
+xbd2a ph2 ph2late1 vdd vss switches_inv_long
+xbd2b ph2late1 ph2late vdd vss switches_inv_long
+xbd2 ph2 ph2late botoff2 vdd vss switches_nor2
+* 100 fF bootstrap for a 2 um switch, about 0.6 kohm or R Cf = 0.17 ns at ss
+xbootfp vdd vss ph2 ph2b botoff2 vresp fgatep switches_boot wcap=7
+xbootfn vdd vss ph2 ph2b botoff2 vresn fgaten switches_boot wcap=7
 xffp bfp fgatep vresp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xffn bfn fgaten vresn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -155,7 +177,7 @@ xffn bfn fgaten vresn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * outputs together against the op-amp output resistance during reset
 xshort aoutp aoutn ph1 ph1b vdd vss switches_tgate wn=6 wp=4
 
-* DAC bits
+* DAC bits, one for each Cs half-unit
 xdac1 vdd vss ph2 ph2b sel1 vrefp vrefn bp1 bn1 switches_dac
 xdac2 vdd vss ph2 ph2b sel2 vrefp vrefn bp2 bn2 switches_dac
 xdac3 vdd vss ph2 ph2b sel3 vrefp vrefn bp3 bn3 switches_dac

@@ -38,7 +38,7 @@ def test_veff_prime_limits():
 
 
 def test_settling_known_case():
-    stage = {"cf_pf": 0.25, "cs_total_pf": 1.0, "load_pf": 0.25, "gain": 4, "vsig": 0.65, "bits": 10}
+    stage = {"cf_pf": 0.25, "cs_total_pf": 1.0, "load_pf": 0.25, "band_limit_pf": 0.0, "gain": 4, "vsig": 0.65, "bits": 10}
     coefficients = {"alpha_pi": 0.0, "alpha_po": 0.0}
     point = budget.settling_point(0.6, 100e-6, stage, coefficients, 1.5, 300.0, 1.0)
     # no parasitics: beta = 0.25, Ceff = 0.25 + 0.25 * 0.75 = 0.4375 pF
@@ -52,7 +52,7 @@ def test_settling_known_case():
 
 
 def test_settling_with_slewing_adds_slew_time():
-    stage = {"cf_pf": 0.25, "cs_total_pf": 1.0, "load_pf": 0.25, "gain": 4, "vsig": 0.65, "bits": 10}
+    stage = {"cf_pf": 0.25, "cs_total_pf": 1.0, "load_pf": 0.25, "band_limit_pf": 0.0, "gain": 4, "vsig": 0.65, "bits": 10}
     coefficients = {"alpha_pi": 0.0, "alpha_po": 0.0}
     point = budget.settling_point(0.1, 100e-6, stage, coefficients, 1.5, 300.0, 1.0)
     ratio = point.veff_prime / (2 * 0.65 * 0.25)

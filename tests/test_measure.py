@@ -140,3 +140,13 @@ def test_chord_and_step_errors():
     assert measure.step_error_pct(0.4064, -0.4064, 0.8) == pytest.approx(1.6)
     with pytest.raises(measure.MeasureError):
         measure.chord_error_pct(0.1, 0.0, 0.1, 0.4)
+
+
+def test_first_lasting_picks_the_start_of_the_last_good_run():
+    times = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert measure.first_lasting(times, [False, True, False, True, True]) == 4.0
+    assert measure.first_lasting(times, [True, True, True, True, True]) == 1.0
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        measure.first_lasting(times, [True, True, True, True, False])
+    with pytest.raises(measure.MeasureError):
+        measure.first_lasting(times, [True])

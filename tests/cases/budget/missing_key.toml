@@ -3,6 +3,7 @@ bits = 10
 gain = 4
 cf_pf = 0.25
 cs_total_pf = 1.0
+band_limit_pf = 0.82
 vsig = 0.65
 driver_delay_ns = 3.0
 settle_limit_ns = 80.0
@@ -15,6 +16,7 @@ temperature_c = -20.0
 
 [opamp]
 max_current_ma = 1.0
+current_spread = 1.8
 branch_ratio = 1.0
 output_swing = 0.8
 veff_min = 0.04
