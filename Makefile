@@ -26,10 +26,10 @@ budget: build/budget/coefficients.json
 # encoder: Yosys onto sky130_fd_sc_hd, then a SPICE netlist of kit cells
 build/encoder/encoder.json: rtl/encoder.sv scripts/encoder.ys
 	mkdir -p build/encoder
-	yosys -q -s scripts/encoder.ys
+	yosys -q -s scripts/encoder.ys > build/encoder/yosys.log
 
 build/encoder/encoder.sp: build/encoder/encoder.json scripts/encoder_spice.py
-	$(PYTHON) scripts/encoder_spice.py build/encoder/encoder.json build/encoder/encoder.sp
+	$(PYTHON) scripts/encoder_spice.py --json build/encoder/encoder.json --out build/encoder/encoder.sp
 
 encoder: build/encoder/encoder.sp
 

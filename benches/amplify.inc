@@ -37,3 +37,10 @@ rcmsp vresp cmsense 1e9 noisy=0
 rcmsn vresn cmsense 1e9 noisy=0
 vcmchold cmsense cmcdc dc 0.1
 rcmc cmcdc cmc 1e9 noisy=0
+
+* The flip-around switches are bootstrapped: in a transient their MIM holds about 0.82 vdd from gate
+* to residue, which an operating point cannot keep, so each gate gets that level behind 100 MOhm.
+vbootfp bootfp vresp dc {0.82*vdd}
+rbootfp bootfp xmdac.xcore.xswitches.xbootfp.top 1e8 noisy=0
+vbootfn bootfn vresn dc {0.82*vdd}
+rbootfn bootfn xmdac.xcore.xswitches.xbootfn.top 1e8 noisy=0

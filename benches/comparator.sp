@@ -149,8 +149,8 @@ save v(clk) i(vsupply) v(q_p1) v(q_n1) v(q_p2) v(q_n2) v(q_p3) v(q_n3) v(q_p4) v
 tran 10p 40n
 
 * Decision time from clk to q, both at half the supply
-meas tran supply find v(clk) at=14n
-let half = supply/2
+meas tran clock_high find v(clk) at=14n
+let half = clock_high/2
 meas tran clock_edge when v(clk)=$&half rise=2
 let worst = 0
 foreach name p1 p2 p3 p4 p5 p6

@@ -312,7 +312,7 @@ while j < warmup + statics + tones
   let tsample = t0 + 93e-9
   let tcode = t0 + 190e-9
   let tlive = t0 + 193e-9
-  let theld = t0 + 194e-9
+  let theld = t0 + 193.6e-9
   let tfrom = t0 + 92.5e-9
   let tto = t0 + 99e-9
   meas tran vin find vin_pins at=$&tsample

@@ -59,7 +59,7 @@ let j = 0
 while j < 20
   let t0 = (j + 2)*period
   let tsample = t0 + 93e-9
-  let theld = t0 + 194e-9
+  let theld = t0 + 193.6e-9
   let code = codes[j]
   meas tran vin find vin_pins at=$&tsample
   meas tran vref find vref_pins at=$&tsample

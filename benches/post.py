@@ -145,6 +145,7 @@ def amplify_operating_point(values):
 def loop(folder):
     values = read_values(folder / "post.txt")
     amplify_operating_point(values)
+    print(f"flip_gate_drive_v = {values['flipgate']:.3f}")
     for mode, name in (("dm", "phase_margin_deg"), ("cm", "cm_phase_margin_deg")):
         voltage = read_table(folder / f"loop_{mode}_v.txt", 3)
         current = read_table(folder / f"loop_{mode}_i.txt", 3)

@@ -70,8 +70,13 @@ def static_points(steps):
     return points
 
 
-def deck(header, netlist, kit_cells, sources, judged, tight=False):
+def deck(header, netlist, kit_cells, sources, judged, tight=False, reference_ohms=None):
     text = flatten(TEMPLATE.read_text())
+    if reference_ohms is not None:
+        for line in ("rrefp refpsrc vrefp 10", "rrefn refnsrc vrefn 10"):
+            if line not in text:
+                raise MeasureError(f"conversion deck no longer has '{line}'")
+            text = text.replace(line, line[: -len("10")] + f"{reference_ohms:g}")
     begin = "* begin generated stimulus (benches/stimulus.py)"
     end = "* end generated stimulus"
     head, rest = text.split(begin, 1)
@@ -117,19 +122,23 @@ def records(folder, vdd):
     return rows
 
 
-def main():
+def environment():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"ramp: environment incomplete: {error}", file=sys.stderr)
-        return 1
+        raise MeasureError(f"environment incomplete: {error}") from None
     kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not kit_cells.is_file():
+        raise MeasureError(f"kit cell netlist {kit_cells} is missing")
+    return folder, header, netlist, vdd, kit_cells
+
+
+def main():
     try:
-        if not kit_cells.is_file():
-            raise MeasureError(f"kit cell netlist {kit_cells} is missing")
+        folder, header, netlist, vdd, kit_cells = environment()
         size = STEPS // PARTS
         jobs = []
         for part in range(PARTS):

@@ -50,7 +50,7 @@ while j < 70
   let t0 = j*200e-9
   let tsample = t0 + 93e-9
   let tlive = t0 + 193e-9
-  let theld = t0 + 194e-9
+  let theld = t0 + 193.6e-9
   meas tran vin find vin_pins at=$&tsample
   meas tran vref find vref_pins at=$&tsample
   meas tran cmout find cm at=$&tlive

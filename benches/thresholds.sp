@@ -29,16 +29,19 @@ Cl6 t6 0 3f
 
 .control
 set num_threads=1
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn)
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) v(vdd)
 
 * Reference at the pins
 op
 let vref = v(vrefp) - v(vrefn)
+let half = v(vdd)/2
 set vref = "$&vref"
-set half = 0.9
+set half = "$&half"
 destroy all
 
 * Bisection, 9 steps over +-80 mV around each ideal threshold (0.31 mV)
+* Each step is a fresh 3 ns transient with one clock edge at 0.5 ns, and q of
+* the comparator under test is read at the end.
 set worst = 0
 let k = 1
 while k <= 6

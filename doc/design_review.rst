@@ -51,7 +51,8 @@ yet, the finding stays on ``signoff/pending``.
      - major
      - 10 Ohm reference sources in the benches. Residue checks use Vref measured at the pins at the
        sampling instant.
-     - ``conversion`` uses Vref at the pins; the run with 0 Ohm sources is not built yet
+     - ``references`` (``reference_source_shift_mv``, the residue error with 10 Ohm against 1 mOhm
+       sources at D = +-3)
    * - 6
      - Gain budgeted at mid swing only. At 64 dB on the swing ends A beta is 336, a 0.30% error, and
        the D = +3 chord reaches 0.46%.
@@ -111,8 +112,10 @@ yet, the finding stays on ``signoff/pending``.
      - No corner runs hot at 1.7 V, where constant-gm overdrive is highest and the output cascodes have
        least headroom.
      - major
-     - An extra corner at ff, 1.7 V, 85 C with low resistors for settle, gain and conversion.
-     - Not built yet (listed on ``signoff/pending``)
+     - The project's own rows run settle, gain and conversion again at ff, 85 C, low resistors, with
+       the supply at 1.7 V, against the same limits.
+     - ``settle_ff_1v7``, ``gain_error_ff_1v7``, ``conversion_codes_ff_1v7`` and
+       ``conversion_residue_ff_1v7`` in ``signoff/chronosettle.toml``
    * - 16
      - The loop bench's 1 TOhm paths pull the summing nodes to the output level instead of vcmi, which
        starves the PMOS pair and overstates the margin.

@@ -3,7 +3,7 @@
 .subckt ladder top bot vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * Segments from bot to top
-* 2.85 um wide for matching (about 0.45% sigma a segment), l=7.52 gives 1 kOhm at tt
+* 2.85 um wide for matching (about 0.6% sigma a segment, head included), l=7.52 gives 1 kOhm at tt
 Xr1 bot t1 vss sky130_fd_pr__res_high_po_2p85 l=7.52
 Xr2 t1 t2 vss sky130_fd_pr__res_high_po_2p85 l=7.52
 Xr3 t2 t3 vss sky130_fd_pr__res_high_po_2p85 l=7.52
@@ -22,9 +22,10 @@ Xr15 t14 t15 vss sky130_fd_pr__res_high_po_2p85 l=7.52
 Xr16 t15 top vss sky130_fd_pr__res_high_po_2p85 l=7.52
 
 * Tap decoupling
-* Each comparator pulls about 10 fC from its threshold gates when its tail
-* collapses. 2 pF holds that to a few mV at the decision, where the bare taps
-* (up to 3.9 kOhm) moved by tens of mV and pulled every threshold towards zero.
+* An input device at 1.1 V draws about 10 fC of gate charge when its comparator
+* fires. The bare taps (up to 3.9 kOhm) moved by tens of mV and pulled every
+* threshold towards zero. 2 pF holds a tap to about 5 mV, and the pair of taps
+* seen by one comparator to about 4 mV apart, at the decision.
 * The bottom plate (c1) sits on vss, which shorts its own parasitic.
 Xc3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 Xc5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
