@@ -152,21 +152,35 @@ tran 10p 40n
 meas tran clock_high find v(clk) at=14n
 let half = clock_high/2
 meas tran clock_edge when v(clk)=$&half rise=2
+* A failed measure keeps its old value, so each starts from -1 and a miss withholds the figure.
 let worst = 0
+let missing = 0
 foreach name p1 p2 p3 p4 p5 p6
+  let edge = -1
   meas tran edge when v(q_$name)=$&half rise=1 td=20n
+  if edge < 0
+    let missing = missing + 1
+  end
   if edge - clock_edge > worst
     let worst = edge - clock_edge
   end
 end
 foreach name n1 n2 n3 n4 n5 n6
+  let edge = -1
   meas tran edge when v(q_$name)=$&half fall=1 td=20n
+  if edge < 0
+    let missing = missing + 1
+  end
   if edge - clock_edge > worst
     let worst = edge - clock_edge
   end
 end
 let decision = worst*1e9
-echo "decision_ns = $&decision"
+if missing > 0
+  echo "comparator: $&missing outputs never decided; no decision time"
+else
+  echo "decision_ns = $&decision"
+end
 
 * Supply charge over one decision and one reset, per comparator at 5 MS/s
 meas tran charge integ i(vsupply) from=16n to=40n

@@ -148,3 +148,41 @@ def first_lasting(times, good):
     while index > 0 and good[index - 1]:
         index -= 1
     return float(times[index])
+
+
+# tone analysis by correlation over whole periods of the fundamental
+def _tone(time, value, frequency, harmonic):
+    omega = 2.0 * math.pi * frequency * harmonic
+    return complex(np.mean(value * np.sin(omega * time)), np.mean(value * np.cos(omega * time)))
+
+
+def _whole_periods(time, value, frequency):
+    time = _finite(time, "time")
+    value = _finite(value, "value")
+    if time.shape != value.shape or time.size < 16:
+        raise MeasureError("tone: time and value must be equal-length, evenly sampled traces")
+    step = np.diff(time)
+    if np.any(step <= 0) or np.ptp(step) > 1e-3 * np.mean(step):
+        raise MeasureError("tone: samples must be evenly spaced (linearize first)")
+    periods = (time[-1] - time[0] + step[0]) * frequency
+    if periods < 0.99 or abs(periods - round(periods)) > 0.01:
+        raise MeasureError(f"tone: the trace holds {periods:.3f} periods, not a whole number")
+    return time, value
+
+
+def harmonic_rejection_db(time, value, frequency, harmonic=3):
+    time, value = _whole_periods(time, value, frequency)
+    fundamental = abs(_tone(time, value, frequency, 1))
+    if fundamental == 0:
+        raise MeasureError("tone: no fundamental")
+    distortion = abs(_tone(time, value, frequency, harmonic))
+    return float(-20.0 * math.log10(max(distortion, 1e-300) / fundamental))
+
+
+def tone_lag(time, source, response, frequency):
+    time, source = _whole_periods(time, source, frequency)
+    _, response = _whole_periods(time, response, frequency)
+    phase = np.angle(_tone(time, source, frequency, 1)) - np.angle(_tone(time, response, frequency, 1))
+    phase = (phase + math.pi) % (2.0 * math.pi) - math.pi
+    # sin(w(t - d)) correlates to an angle of -w d, so the difference is w d
+    return float(phase / (2.0 * math.pi * frequency))

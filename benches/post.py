@@ -245,9 +245,21 @@ def startup(folder):
     print(f"startup_us = {max(core, bias, 0.0) * 1e6:.3f}")
 
 
+def sampler(folder):
+    trace = read_table(folder / "sampler.txt", 4)
+    time, source, response = trace[:, 0], trace[:, 1], trace[:, 3]
+    if not np.allclose(time, trace[:, 2]):
+        raise MeasureError("sampler.txt: the two traces are not on one time axis")
+    # ngspice repeats the end point after linearize
+    time, source, response = time[:-1], source[:-1], response[:-1]
+    print(f"sampler_hd3_rejection_db = {measure.harmonic_rejection_db(time, response, 1e6):.2f}")
+    print(f"sampling_lag_ns = {measure.tone_lag(time, source, response, 1e6) * 1e9:.4f}")
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("settle", "gain", "loop", "noise", "conversion", "startup"):
-        print("usage: post.py settle|gain|loop|noise|conversion|startup", file=sys.stderr)
+    commands = ("settle", "gain", "loop", "noise", "conversion", "startup", "sampler")
+    if len(argv) != 1 or argv[0] not in commands:
+        print("usage: post.py " + "|".join(commands), file=sys.stderr)
         return 2
     try:
         folder = run_dir()

@@ -69,20 +69,6 @@ let vcn = (2 * v(bfn) + v(bn1) + v(bn2) + v(bn3) + v(bn4) + v(bn5) + v(bn6)) / 8
 let vcap = vcp - vcn
 let vsrc = v(ips) - v(ins)
 linearize vcap vsrc
-let last = length(time) - 2
-let t = time[0,last]
-let vc = vcap[0,last]
-let vs = vsrc[0,last]
-let w = 2 * pi * 1e6
-let c1s = mean(vc * sin(w * t))
-let c1c = mean(vc * cos(w * t))
-let c3s = mean(vc * sin(3 * w * t))
-let c3c = mean(vc * cos(3 * w * t))
-let s1s = mean(vs * sin(w * t))
-let s1c = mean(vs * cos(w * t))
-let sampler_hd3_dbc = db(sqrt(c3s^2 + c3c^2) / sqrt(c1s^2 + c1c^2))
-let sampling_lag_ns = 1e9 * (atan(s1c / s1s) - atan(c1c / c1s)) / w
-echo "sampling_lag_ns = $&sampling_lag_ns"
-echo "sampler_hd3_dbc = $&sampler_hd3_dbc"
+wrdata sampler.txt vsrc vcap
 .endc
 .end

@@ -150,3 +150,39 @@ def test_first_lasting_picks_the_start_of_the_last_good_run():
         measure.first_lasting(times, [True, True, True, True, False])
     with pytest.raises(measure.MeasureError):
         measure.first_lasting(times, [True])
+
+
+def sampled_tone(periods=2, points=4000, third=0.0, delay=0.0, frequency=1e6):
+    time = np.arange(points) * periods / frequency / points
+    value = np.sin(2 * np.pi * frequency * (time - delay)) + third * np.sin(3 * 2 * np.pi * frequency * (time - delay))
+    return time, value
+
+
+def test_harmonic_rejection_known_answer():
+    time, value = sampled_tone(third=1e-3)
+    assert measure.harmonic_rejection_db(time, value, 1e6) == pytest.approx(60.0, abs=0.01)
+    time, value = sampled_tone(third=2e-3)
+    assert measure.harmonic_rejection_db(time, value, 1e6) == pytest.approx(53.98, abs=0.01)
+
+
+def test_tone_lag_sign_and_size():
+    time, source = sampled_tone()
+    _, late = sampled_tone(delay=0.3e-9)
+    _, early = sampled_tone(delay=-0.3e-9)
+    assert measure.tone_lag(time, source, late, 1e6) == pytest.approx(0.3e-9, rel=1e-3)
+    assert measure.tone_lag(time, source, early, 1e6) == pytest.approx(-0.3e-9, rel=1e-3)
+    _, twice = sampled_tone(delay=0.6e-9)
+    assert measure.tone_lag(time, source, twice, 1e6) == pytest.approx(0.6e-9, rel=1e-3)
+
+
+def test_tone_rejects_partial_periods_and_uneven_steps():
+    time, value = sampled_tone(periods=1.5)
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.harmonic_rejection_db(time, value, 1e6)
+    time, value = sampled_tone()
+    time = time.copy()
+    time[10] += 1e-11
+    with pytest.raises(measure.MeasureError, match="evenly"):
+        measure.harmonic_rejection_db(time, value, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_rejection_db(time[:5], value[:5], 1e6)
