@@ -125,6 +125,8 @@ def gain(folder):
     if len(chords) != 7 or len(steps) != 6:
         raise MeasureError(f"gain.txt: {len(chords)} chords and {len(steps)} steps, expected 7 and 6")
     print(f"chord_error_pct = {chord_worst:.4f}")
+    # a chord error of 1/(A beta) alone would mean this loop gain, for comparison with the loop bench
+    print(f"implied_loop_gain_db = {-20 * np.log10(max(chord_worst, 1e-9) / 100):.2f}")
     print(f"step_error_pct = {step_worst:.4f}")
     print(f"gain_error_pct = {max(chord_worst, step_worst):.4f}")
 
@@ -159,7 +161,8 @@ def loop(folder):
         prefix = "" if mode == "dm" else "cm_"
         print(f"{name} = {margin:.2f}")
         print(f"{prefix}loop_unity_mhz = {crossing / 1e6:.2f}")
-        # above the pole of the bench's DC paths
+        # the lowest point, where the bench's DC paths still shape the feedback, and 10 kHz, above them
+        print(f"{prefix}loop_gain_lowest_db = {20 * np.log10(abs(gain_trace[0])):.2f}")
         low = int(np.argmin(np.abs(frequency - 10e3)))
         print(f"{prefix}loop_gain_10khz_db = {20 * np.log10(abs(gain_trace[low])):.2f}")
 
