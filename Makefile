@@ -36,6 +36,7 @@ encoder: build/encoder/encoder.sp
 # main job: the whole stage converting a slow ramp at tt
 ramp: encoder
 	signoff sim $(CONFIG) ramp --corner tt
+	grep "^ramp step" build/signoff/chronosettle.sim.ramp/spec/ramp/tt/command.log
 
 pytest: $(VENV)/.done budget encoder
 	$(PY) -m pytest -q tests

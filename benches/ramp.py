@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -137,6 +138,7 @@ def environment():
 
 
 def main():
+    started = time.monotonic()
     try:
         folder, header, netlist, vdd, kit_cells = environment()
         size = STEPS // PARTS
@@ -170,6 +172,7 @@ def main():
     print(f"code_errors = {errors}")
     print(f"residue_error_mv = {worst:.3f}")
     print(f"tolerance_shift_mv = {shift * 1e3:.4f}")
+    print(f"ramp wall time {time.monotonic() - started:.0f} s for six decks in parallel")
     return 0
 
 

@@ -84,6 +84,16 @@ Flip-around switch at 150 kOhm in the operating point
   flip-around gate its transient level (0.82 vdd above the residue) behind 100 MOhm, and the loop
   bench prints the gate drive it got.
 
+Decision time of 0 ns from a comparator that never decided
+  A failed ngspice measure keeps its old value, so a missing output edge left the worst decision
+  time at its starting zero. Found by the bench's test with a stand-in that never switches. Each
+  measure now starts from -1, and a miss withholds the figure.
+
+Whole-stage operating point by transient fallback
+  The stage's operating point converges only through ngspice's transient fallback, which can leave
+  the comparator latches unsettled. Every whole-stage bench starts with warm-up conversions that
+  are not judged, and the encoder is held in reset for the first 50 ns.
+
 Budget model
 ------------
 

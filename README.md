@@ -36,11 +36,42 @@ whole-stage simulation.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run` on
-`signoff/chronosettle.toml`. The full table at every corner is written by that run to
-`spec/table.md`.
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run` of
+`signoff/chronosettle.toml` at tt (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C). That run
+writes the full table to `build/signoff/chronosettle/spec/table.md`. The worst corner is named.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Residue settling to 0.1% of full scale, worst 1.3 V step | at most 80 ns | 32.0 ns (17.7 at ff) | ss | schematic |
+| Closed-loop gain error, worst of code chord and DAC step | at most 0.4% | 0.090% | ff | schematic |
+| Gain error over 10 mismatch samples | at most 0.4% | 0.102% | tt | schematic |
+| Differential loop phase margin | at least 60 deg | 85.6 deg | ff | schematic |
+| Common-mode (CMFB) loop phase margin | at least 60 deg | 79.3 deg | ff | schematic |
+| Input-referred noise at 85 C (estimate from .noise) | at most 250 uVrms | 178 uVrms | ff | schematic |
+| Comparator threshold error over 20 mismatch samples | at most 60 mV | 28.9 mV | tt | schematic |
+| Power at 5 MS/s, every supply and reference pin | at most 5.4 mW | 1.57 mW | tt | schematic |
+| Whole stage, wrong codes (16 conversions and a 1 MHz tone segment) | 0 | 0 | every corner | schematic |
+| Whole stage, residue error against 4 Vin - D Vref | at most 6.4 mV | 0.60 mV | ff | schematic |
+| Slow 64-step ramp, wrong codes | 0 | 0 | tt | schematic |
+| Slow ramp, residue error | at most 6.4 mV | 0.26 mV | tt | schematic |
+| Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.001 mV | tt | schematic |
+| Start-up after the supply ramp (2 us with clocks; bias alone on 1 ms) | at most 10 us | 0.19 us | ss | schematic |
+| SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model is not built yet | | model |
+| Model against transistors on a ramp | at most 3 mV | not measured: the model is not built yet | | model |
+| Encoder bench, reset test, routing and slack | | not measured: not built yet | | |
+
+The stage also holds its settling (18.6 ns), gain error (0.088%) and residue error (0.52 mV) at ff
+with the supply at 1.7 V. The design-review checks behind these rows (switch tracking error, sampler
+HD3, sampling lag, top-plate error, op-amp gain at the swing ends, comparator decision time, aperture
+error, held against live residue, reference-source impedance) are rows of the same run, all met;
+`doc/design_review.rst` names the row that covers each case.
+
+The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
+kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
+parasitics scaling as (0.175/Veff)^2 with coefficients fitted by `make` from ngspice runs of
+`nfet_01v8` and `pfet_01v8`. At ss it picks V'eff = 0.15 V and 139 uA per input device within
+1.0 mA at ff, and predicts 28 ns of settling; the settle bench prints that prediction beside its
+own figure.
 
 ## Building and testing
 
