@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with its cause and the fix that stands in
-the design now.
+the design now. The figures in these notes come from schematic simulations of the block in question,
+run while it was being designed, and not from the sign-off run.
 
 Op-amp, CMFB and bias
 ---------------------
