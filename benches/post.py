@@ -119,7 +119,10 @@ def gain(folder):
         lower = chords.get(code - 1, {}).get("high")
         if lower is None or abs(lower["vin"] - upper["vin"]) > 1e-3:
             raise MeasureError(f"gain.txt: step for code {code} has no matching chord end")
-        error = measure.step_error_pct(lower["residue"], upper["residue"], 0.5 * (lower["vref"] + upper["vref"]))
+        # the residues are referred to one input, so a small difference of the sampled inputs cancels
+        error = measure.step_error_pct(
+            lower["residue"] - 4.0 * lower["vin"], upper["residue"] - 4.0 * upper["vin"], 0.5 * (lower["vref"] + upper["vref"])
+        )
         print(f"step_error_pct_d{code - 4:+d}_to_d{code - 3:+d} = {error:.4f}")
         step_worst = max(step_worst, error)
     if len(chords) != 7 or len(steps) != 6:
