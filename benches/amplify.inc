@@ -1,6 +1,7 @@
 * MDAC held in amplify for small-signal runs: phases at their dc values, D = 0, input at mid scale
 .include $ROOT/spice/mdac.sp
 .include $ROOT/benches/next_stage.sp
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/selects.inc

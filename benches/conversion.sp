@@ -8,6 +8,7 @@ chronosettle conversion: whole stage at one corner, static conversions and a 1 M
 * stimulus vin = 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75
 * stimulus tone = 0.713 1e6 5
 
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/sources.inc
 
 .include $ROOT/benches/phases.inc

@@ -13,6 +13,7 @@ chronosettle gain: MDAC with forced selects, chord of every code over its full r
 * stimulus vin = -0.4 -0.2 0.0 0.2 0.4 0.6
 * stimulus codes = 1 2 3 4 5 6
 
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/sources.inc
 
 .include $ROOT/benches/phases.inc

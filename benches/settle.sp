@@ -9,6 +9,7 @@ chronosettle settle: worst amplify step, input 100 mV inside a threshold decided
 * stimulus vin = 0.0 0.0 0.4
 * stimulus codes = 3 3 6
 
+.include $ROOT/benches/supply.inc
 .include $ROOT/benches/sources.inc
 
 vphi1 phi1src 0 pwl(0 0 0.2n {vdd} 94.9n {vdd} 95.1n 0 199.9n 0 200.1n {vdd} 294.9n {vdd} 295.1n 0

@@ -1,6 +1,4 @@
-* supply, references and common-mode levels through their source impedance
-vsup vddsrc 0 {vdd}
-rsup vddsrc vdd 0.2
+* references and common-mode levels through their source impedance
 vrefp_src refpsrc 0 1.25
 rrefp refpsrc vrefp 10
 vrefn_src refnsrc 0 0.45

@@ -7,22 +7,13 @@ vsup vddsrc 0 pwl(0 0 2u {vdd})
 rsup vddsrc vdd 0.2
 vsupb vddbsrc 0 pwl(0 0 1m {vdd})
 rsupb vddbsrc vddb 0.2
-vrefp_src refpsrc 0 1.25
-rrefp refpsrc vrefp 10
-vrefn_src refnsrc 0 0.45
-rrefn refnsrc vrefn 10
-vcm_src vcmsrc 0 0.85
-rvcm vcmsrc vcm 10
-vcmi_src vcmisrc 0 0.40
-rvcmi vcmisrc vcmi 10
+.include $ROOT/benches/sources.inc
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/selects.inc
 
 * D = +1 at 0.3 V: residue 0.4 V
 vsrcp srcp 0 dc 1.0
 vsrcn srcn 0 dc 0.7
-rinp srcp vinp 50
-rinn srcn vinn 50
 vsel1 seld1 0 dc {vdd}
 vsel2 seld2 0 dc {vdd}
 vsel3 seld3 0 dc {vdd}

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,10 +8,8 @@ BENCH = ROOT / "benches" / "comparator.sp"
 INSTANCE = re.compile(r"^X(([pn])\d) vdd 0 clk \S+ \S+ \S+ \S+ (q_\S+) comparator$", re.MULTILINE)
 
 
-def decision_ns(tmp_path, tau_ns):
+def decision_ns(run_ngspice, tau_ns):
     """The bench's stimulus and measurement around comparators replaced by an RC of known time constant."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = BENCH.read_text()
 
     def stand_in(match):
@@ -26,18 +22,16 @@ def decision_ns(tmp_path, tau_ns):
     text, count = INSTANCE.subn(stand_in, text)
     assert count == 12
     title, body = text.split("\n", 1)
-    deck = tmp_path / "comparator.sp"
-    deck.write_text(title + "\n.param vdd=1.8\n" + body)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    match = re.search(r"^decision_ns = (\S+)", result.stdout, re.MULTILINE)
+    output = run_ngspice(title + "\n.param vdd=1.8\n" + body)
+    match = re.search(r"^decision_ns = (\S+)", output, re.MULTILINE)
     return float(match.group(1)) if match else None
 
 
-def test_decision_time_of_a_known_delay(tmp_path):
+def test_decision_time_of_a_known_delay(run_ngspice):
     # 1 kOhm and 1 pF reach half swing in ln 2 ns after the clock's half-swing point
-    assert decision_ns(tmp_path, 1) == pytest.approx(0.693, abs=0.03)
-    assert decision_ns(tmp_path, 2) == pytest.approx(1.386, abs=0.05)
+    assert decision_ns(run_ngspice, 1) == pytest.approx(0.693, abs=0.03)
+    assert decision_ns(run_ngspice, 2) == pytest.approx(1.386, abs=0.05)
 
 
-def test_no_decision_gives_no_figure(tmp_path):
-    assert decision_ns(tmp_path, None) is None
+def test_no_decision_gives_no_figure(run_ngspice):
+    assert decision_ns(run_ngspice, None) is None

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,10 +8,8 @@ BENCH = ROOT / "benches" / "thresholds.sp"
 INSTANCE = "Xsub vdd 0 clk vinp vinn vrefp vrefn t1 t2 t3 t4 t5 t6 subadc"
 
 
-def run_with_offsets(tmp_path, offsets_mv):
+def run_with_offsets(run_ngspice, offsets_mv):
     """The bench's own sources and bisection around a sub-ADC stand-in with known threshold offsets."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     text = BENCH.read_text()
     assert INSTANCE in text and ".include $ROOT/spice/subadc.sp" in text
     stand_in = []
@@ -22,23 +18,21 @@ def run_with_offsets(tmp_path, offsets_mv):
         stand_in.append(f"bt{k} t{k} 0 v = v(vdd) * u(v(vinp) - v(vinn) - ({threshold:.6f}))")
     text = text.replace(INSTANCE, "\n".join(stand_in)).replace(".include $ROOT/spice/subadc.sp", "")
     title, body = text.split("\n", 1)
-    deck = tmp_path / "thresholds.sp"
-    deck.write_text(title + "\n.param vdd=1.8\n" + body)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    figures = dict(re.findall(r"^(threshold\w*_mv) = (\S+)", result.stdout, re.MULTILINE))
-    assert "threshold_error_mv" in figures, result.stdout[-2000:] + result.stderr[-2000:]
+    output = run_ngspice(title + "\n.param vdd=1.8\n" + body)
+    figures = dict(re.findall(r"^(threshold\w*_mv) = (\S+)", output, re.MULTILINE))
+    assert "threshold_error_mv" in figures, output[-4000:]
     return {name: float(value) for name, value in figures.items()}
 
 
-def test_bisection_finds_known_offsets(tmp_path):
+def test_bisection_finds_known_offsets(run_ngspice):
     offsets = [25.0, 0.0, -3.0, 7.5, 0.0, -10.0]
-    figures = run_with_offsets(tmp_path, offsets)
+    figures = run_with_offsets(run_ngspice, offsets)
     for k, offset in enumerate(offsets, start=1):
         assert figures[f"threshold{k}_error_mv"] == pytest.approx(offset, abs=0.4)
     assert figures["threshold_error_mv"] == pytest.approx(25.0, abs=0.4)
 
 
-def test_worst_threshold_in_the_other_order(tmp_path):
-    figures = run_with_offsets(tmp_path, [-10.0, 0.0, 0.0, 0.0, 0.0, -25.0])
+def test_worst_threshold_in_the_other_order(run_ngspice):
+    figures = run_with_offsets(run_ngspice, [-10.0, 0.0, 0.0, 0.0, 0.0, -25.0])
     assert figures["threshold_error_mv"] == pytest.approx(25.0, abs=0.4)
     assert figures["threshold6_error_mv"] == pytest.approx(-25.0, abs=0.4)
