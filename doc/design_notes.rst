@@ -67,6 +67,31 @@ Input pins dipping 28 mV at the end of phi1
 DAC PMOS 7 kOhm at ss
   With its body at vdd the 1.5 um device was weak at 1.25 V. It is 6 um now.
 
+Ladder, comparators and encoder
+-------------------------------
+
+Thresholds pulled up to 100 mV towards zero
+  Gate charge of the threshold pairs drew the bare ladder taps (up to 3.9 kOhm) down at each
+  decision. Each used tap now has 2 pF of MIM to ground.
+
+15 mV offset from the latch
+  The NAND latch loaded the two StrongARM outputs differently depending on its state, and after the
+  input device moved to the bottom of the stack a 1.4 mV hysteresis remained. Two inverters on each
+  side now buffer the latch, and the hysteresis is about 3 uV.
+
+Outer thresholds moved by 20 mV
+  A 4 um tail collapsed so fast that its kick through the 50 Ohm input moved the outer thresholds.
+  A 1 um tail brings that to about 10 mV, mostly cancelled by the tap kick, and moves the ss
+  decision from 1.19 ns to 1.53 ns.
+
+1 mV overdrive decided the wrong way in the decision bench
+  With 10 Ohm on the threshold pair and 50 Ohm on the signal pair the kick was unbalanced. The
+  bench now drives all four gates through 50 Ohm.
+
+Encoder synthesis without the kit's Liberty
+  Yosys scripts expand no environment variables, so the script links the Liberty file into the
+  build folder from a shell line first.
+
 Benches
 -------
 
@@ -94,6 +119,10 @@ Whole-stage operating point by transient fallback
   The stage's operating point converges only through ngspice's transient fallback, which can leave
   the comparator latches unsettled. Every whole-stage bench starts with warm-up conversions that
   are not judged, and the encoder is held in reset for the first 50 ns.
+
+CI passing over an open verdict
+  The CI script compared the whole verdict line with the bare words, so an open verdict read as a
+  failure. It now matches the verdict at the start of the line.
 
 Budget model
 ------------
