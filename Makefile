@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chronosettle.toml
 
-.PHONY: all venv budget encoder ramp test pytest signoff clean
+.PHONY: all venv budget encoder layout ramp test pytest signoff clean
 
 all: budget encoder ramp
 
@@ -33,16 +33,30 @@ build/encoder/encoder.sp: build/encoder/encoder.json scripts/encoder_spice.py
 
 encoder: build/encoder/encoder.sp
 
+# drawn blocks: each layout/BLOCK.tcl runs in Magic from build/layout and writes BLOCK.gds there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -s $@
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_BLOCKS))
+
 # main job: the whole stage converting a slow ramp at tt
-ramp: encoder
+ramp: encoder layout
 	signoff sim $(CONFIG) ramp --corner tt
 	grep "^ramp step" build/signoff/chronosettle.sim.ramp/spec/ramp/tt/command.log
 
 pytest: $(VENV)/.done budget encoder
 	$(PY) -m pytest -q tests
 
-signoff: budget encoder
-	signoff run $(CONFIG)
+# every configuration in signoff/, the whole stage first; each block's own run judges its layout
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: budget encoder layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

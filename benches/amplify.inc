@@ -16,7 +16,7 @@ vsel6 seld6 0 dc 0
 
 xmdac vdd 0 phi1 phi1e phi2 vinp vinn vcmi vcm vrefp vrefn sel1 sel2 sel3 sel4 sel5 sel6
 + amp_outp amp_outn vresp vresn clkc sump sumn cmc mdac
-xload vdd 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
+xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
 
 * Tian's probes between the op-amp outputs and the residue nodes
 vxp vresp amp_outp dc 0 ac 0

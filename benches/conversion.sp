@@ -13,6 +13,10 @@ chronosettle conversion: whole stage at one corner, static conversions and a 1 M
 
 .include $ROOT/benches/phases.inc
 
+* reset asserted through the first 50 ns, then released, through 200 Ohm like the clocks
+vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vdd})
+rrst rstsrc rst_n 200
+
 * begin generated stimulus (benches/stimulus.py)
 vsrcp srcp 0 pwl(0.000n 0.85 150.000n 0.85 152.000n 1.05 350.000n 1.05 352.000n 0.475 550.000n 0.475 552.000n 0.525 750.000n 0.525
 + 752.000n 0.575 950.000n 0.575 952.000n 0.625 1150.000n 0.625 1152.000n 0.675 1350.000n 0.675 1352.000n 0.725 1550.000n 0.725
@@ -289,7 +293,7 @@ vsrcn srcn 0 pwl(0.000n 0.85 150.000n 0.85 152.000n 0.65 350.000n 0.65 352.000n 
 * end generated stimulus
 
 xstage vdd 0 phi1 phi1e phi2 rst_n vinp vinn vcmi vcm vrefp vrefn vresp vresn code0 code1 code2 stage
-xload vdd 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
+xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
 
 .control
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vresp) v(vresn) v(botp) v(botn) v(topp) v(topn)

@@ -44,15 +44,17 @@ vsel6 seld6 0 pwl(0.000n 0 2820.000n 0 2820.200n {vdd} 3220.000n {vdd} 3220.200n
 
 xmdac vdd 0 phi1 phi1e phi2 vinp vinn vcmi vcm vrefp vrefn sel1 sel2 sel3 sel4 sel5 sel6
 + vresp vresn vresp vresn clkc sump sumn cmc mdac
-xload vdd 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
+xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
 
 .control
-save v(vinp) v(vinn) v(vrefp) v(vrefn) v(botp) v(botn) v(topp) v(topn)
+save v(vinp) v(vinn) v(vrefp) v(vrefn) v(botp) v(botn) v(topp) v(topn) v(vresp) v(vresn) v(vcm)
 tran 0.1n 4.4u 0 0.2n
 let vin_pins = v(vinp) - v(vinn)
 let vref_pins = v(vrefp) - v(vrefn)
 let bottoms = v(botp) - v(botn)
 let tops = v(topp) - v(topn)
+let cm_error = (v(vresp) + v(vresn))/2 - v(vcm)
+let cm_worst = 0
 let period = 200e-9
 compose codes values 0 0 1 1 2 2 3 3 4 4 5 5 6 6 1 2 3 4 5 6
 echo "" > gain.txt
@@ -66,6 +68,11 @@ while j < 20
   meas tran vref find vref_pins at=$&tsample
   meas tran bottom find bottoms at=$&theld
   meas tran top find tops at=$&theld
+  let tlive = t0 + 192.5e-9
+  meas tran cm find cm_error at=$&tlive
+  if abs(cm) > cm_worst
+    let cm_worst = abs(cm)
+  end
   let held = bottom - top
   if j >= 14
     echo "step $&code $&vin $&vref $&held" >> gain.txt
@@ -78,5 +85,9 @@ while j < 20
   end
   let j = j + 1
 end
+
+* residue common mode against vcm at the end of amplify, worst conversion
+let output_cm_error_mv = 1000*cm_worst
+echo "output_cm_error_mv = $&output_cm_error_mv"
 .endc
 .end

@@ -15,8 +15,7 @@ let sump = v(sump)
 let sumn = v(sumn)
 let levelcm = v(vcm)
 let levelcmi = v(vcmi)
-let flipgate = v(xmdac.xcore.xswitches.fgatep) - v(vresp)
-echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi cmc $cmchold flipgate $&flipgate" > post.txt
+echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi cmc $cmchold" > post.txt
 
 * differential: half a volt on each side, opposite phases
 alter @vxp[acmag] = 0.5

@@ -124,6 +124,29 @@ def conversion_figures(records):
     return errors, worst * 1e3
 
 
+# ramp and reference checks: the same conversions run twice, compared record by record
+def paired(first, second, name):
+    if not first or len(first) != len(second):
+        raise MeasureError(f"{name}: the two runs gave {len(first)} and {len(second)} conversions")
+    for a, b in zip(first, second):
+        if abs(a[0] - b[0]) > 5e-3:
+            raise MeasureError(f"{name}: inputs {a[0]:+.4f} and {b[0]:+.4f} V do not pair up")
+    return zip(first, second)
+
+
+def tolerance_shift(normal, tight):
+    return max(abs(a[3] - b[3]) for a, b in paired(normal, tight, "tolerance shift"))
+
+
+def reference_shift(ten, stiff):
+    return max(abs(residue_error(*a) - residue_error(*b)) for a, b in paired(ten, stiff, "reference shift"))
+
+
+def worst_deviation(values, level):
+    values = _finite(values, "levels")
+    return float(np.max(np.abs(values - level)))
+
+
 def chord_error_pct(vin_low, residue_low, vin_high, residue_high, gain=4.0):
     if vin_high == vin_low:
         raise MeasureError("gain: chord ends coincide")

@@ -150,7 +150,6 @@ def amplify_operating_point(values):
 def loop(folder):
     values = read_values(folder / "post.txt")
     amplify_operating_point(values)
-    print(f"flip_gate_drive_v = {values['flipgate']:.3f}")
     for mode, name in (("dm", "phase_margin_deg"), ("cm", "cm_phase_margin_deg")):
         voltage = read_table(folder / f"loop_{mode}_v.txt", 3)
         current = read_table(folder / f"loop_{mode}_i.txt", 3)
@@ -177,6 +176,7 @@ def noise(folder):
         raise MeasureError("SIGNOFF_TEMP is not set")
     amplify_operating_point(values)
     cs_total = values["cs_total"]
+    print(f"cs_total_pf = {cs_total * 1e12:.4f}")
     # ngspice's onoise_total is the integrated rms voltage
     total = measure.input_noise_uvrms(values["onoise_10g"] ** 2, temperature, cs_total)
     low = measure.input_noise_uvrms(values["onoise_3g"] ** 2, temperature, cs_total)
@@ -252,6 +252,9 @@ def startup(folder):
 
 
 def sampler(folder):
+    values = read_values(folder / "post.txt")
+    top_plates = [values["sump"], values["sumn"]]
+    print(f"top_plate_error_mv = {1e3 * measure.worst_deviation(top_plates, values['vcmi']):.4f}")
     trace = read_table(folder / "sampler.txt", 4)
     time, source, response = trace[:, 0], trace[:, 1], trace[:, 3]
     if not np.allclose(time, trace[:, 2]):

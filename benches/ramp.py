@@ -131,7 +131,9 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"environment incomplete: {error}") from None
-    kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set, so the kit's standard-cell netlist cannot be found")
+    kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not kit_cells.is_file():
         raise MeasureError(f"kit cell netlist {kit_cells} is missing")
     return folder, header, netlist, vdd, kit_cells
@@ -163,9 +165,9 @@ def main():
 
         normal = records(folder / "tolerance_normal", vdd)
         tight = records(folder / "tolerance_tight", vdd)
-        if len(normal) != len(TOLERANCE_STEPS) or len(tight) != len(TOLERANCE_STEPS):
+        if len(normal) != len(TOLERANCE_STEPS):
             raise MeasureError("tolerance runs gave the wrong number of conversions")
-        shift = max(abs(a[3] - b[3]) for a, b in zip(normal, tight))
+        shift = measure.tolerance_shift(normal, tight)
     except (MeasureError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

@@ -24,12 +24,12 @@ def main():
         run_all(jobs)
         ten = records(folder / "ten_ohm", vdd)
         stiff = records(folder / "stiff", vdd)
-        if len(ten) != len(STEPS) or len(stiff) != len(STEPS):
+        if len(ten) != len(STEPS):
             raise MeasureError("reference runs gave the wrong number of conversions")
         codes = {row[2] for row in ten + stiff}
         if not codes <= {0, 6} or len(codes) != 2:
             raise MeasureError(f"expected D = -3 and +3 only, got codes {sorted(codes)}")
-        shift = max(abs(measure.residue_error(*a) - measure.residue_error(*b)) for a, b in zip(ten, stiff))
+        shift = measure.reference_shift(ten, stiff)
         worst = max(abs(measure.residue_error(*row)) for row in ten + stiff)
     except (MeasureError, OSError) as error:
         print(f"references: {error}", file=sys.stderr)

@@ -50,11 +50,8 @@ cph2d ph2d 0 20f
 tran 0.05n 94n
 meas tran sump_v find v(sump) at=93n
 meas tran sumn_v find v(sumn) at=93n
-let top_plate_error_mv = 1000 * abs(sump_v - 0.4)
-if abs(sumn_v - 0.4) > abs(sump_v - 0.4)
-  let top_plate_error_mv = 1000 * abs(sumn_v - 0.4)
-end
-echo "top_plate_error_mv = $&top_plate_error_mv"
+meas tran vcmi_v find v(vcmi) at=93n
+echo "sump $&sump_v sumn $&sumn_v vcmi $&vcmi_v" > post.txt
 
 * Continuous tracking of a 1 MHz tone at -0.5 dBFS. The charge-weighted
 * voltage across each side's capacitors is compared with the source over two

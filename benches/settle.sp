@@ -3,7 +3,9 @@ chronosettle settle: worst amplify step, input 100 mV inside a threshold decided
 .include $ROOT/benches/next_stage.sp
 
 * Two warm-up conversions at mid scale, then 0.4 V decided as D = +3 (the ideal code is +2): the residue
-* ends at -0.8 V while the next stage still holds +0.8 V from its own DAC, a step of about 1.3 V.
+* ends at -0.8 V while the next stage still holds +0.8 V from its own DAC. The band-limit capacitors, Cf
+* and the CMFB absorb most of the next stage's charge, so the step seen at the residue is about 0.87 V
+* (settle_largest_error_v at ss), not the 1.3 V that the two end levels suggest.
 * Its amplify phase runs 1 us so that the final value is taken 990 ns after phi2 rises.
 * stimulus period=200n vcm=0.85
 * stimulus vin = 0.0 0.0 0.4
@@ -40,7 +42,7 @@ vsel6 seld6 0 pwl(0.000n 0 420.000n 0 420.200n {vdd})
 
 xmdac vdd 0 phi1 phi1e phi2 vinp vinn vcmi vcm vrefp vrefn sel1 sel2 sel3 sel4 sel5 sel6
 + vresp vresn vresp vresn clkc sump sumn cmc mdac
-xload vdd 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
+xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
 
 .control
 save v(vresp) v(vresn)

@@ -2,7 +2,11 @@
 
 Vsupply vdd 0 {vdd}
 
+* Input common mode, vcm unless a row moves it
+.param incm=0.85
+
 * References and input
+Vincm incm_level 0 {incm}
 Vrefp refp_source 0 1.25
 Rrefp refp_source vrefp 10
 Vrefn refn_source 0 0.45
@@ -29,33 +33,37 @@ Cl6 t6 0 3f
 
 .control
 set num_threads=1
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) v(vdd)
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) v(vdd) v(incm_level)
 
 * Reference at the pins
 op
 let vref = v(vrefp) - v(vrefn)
 let half = v(vdd)/2
+let incm = v(incm_level)
 set vref = "$&vref"
+set incm = "$&incm"
 set half = "$&half"
 destroy all
 
-* Bisection, 9 steps over +-80 mV around each ideal threshold (0.31 mV)
+* Bisection, 10 steps over +-160 mV around each ideal threshold (0.31 mV)
 * Each step is a fresh 3 ns transient with one clock edge at 0.5 ns, and q of
-* the comparator under test is read at the end.
+* the comparator under test is read at the end. A search that ends within one
+* step of its range's edge has found no threshold, so it prints no figure.
 set worst = 0
+set lost = 0
 let k = 1
 while k <= 6
   let ideal = (2*k - 7)*$vref/8
-  let low = ideal - 0.08
-  let high = ideal + 0.08
+  let low = ideal - 0.16
+  let high = ideal + 0.16
   set low = "$&low"
   set high = "$&high"
   set node = "t$&k"
   let step = 0
-  while step < 9
+  while step < 10
     let middle = ($low + $high)/2
-    let inp = 0.85 + middle/2
-    let inn = 0.85 - middle/2
+    let inp = $incm + middle/2
+    let inn = $incm - middle/2
     alter vinp dc = inp
     alter vinn dc = inn
     set middle = "$&middle"
@@ -72,15 +80,22 @@ while k <= 6
   let found = ($low + $high)/2
   let error = 1000*(found - ideal)
   set number = "$&k"
-  set name = threshold{$number}_error_mv
-  echo "$name = $&error"
   let magnitude = abs(error)
+  if magnitude > 159
+    echo "threshold $number: search ended at the edge of its +-160 mV range"
+    set lost = 1
+  else
+    set name = threshold{$number}_error_mv
+    echo "$name = $&error"
+  end
   if magnitude > $worst
     set worst = "$&magnitude"
   end
   let k = k + 1
 end
-echo "threshold_error_mv = $worst"
+if $lost = 0
+  echo "threshold_error_mv = $worst"
+end
 .endc
 
 .end

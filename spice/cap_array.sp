@@ -2,50 +2,46 @@
 
 .subckt cap_array vss sump sumn bfp bp1 bp2 bp3 bp4 bp5 bp6 bfn bn1 bn2 bn3 bn4 bn5 bn6
 
-* Every capacitor is built from the same 125 fF unit (7.76 um square, 2 fF/um^2
-* on the drawn size plus 0.15 um) so that Cf and Cs track in area and perimeter.
-* Cf is two units in parallel and each Cs half-unit is one unit.
+* Every capacitor is built from one 62.8 fF half unit (5.44 um square), so Cf and
+* Cs track in area and perimeter. Two half units make one 125 fF Cs unit and four
+* make Cf. The halves of each capacitor sit at point-symmetric places in the
+* drawn array, which needs the split: a single unit cannot share its centroid
+* with Cf. The dummies in the layout have both plates on vss and are not listed.
 
 * positive side
-xcfp1 sump bfp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcfp2 sump bfp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp1 sump bp1 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp2 sump bp2 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp3 sump bp3 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp4 sump bp4 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp5 sump bp5 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcp6 sump bp6 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcfp1 sump bfp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfp2 sump bfp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfp3 sump bfp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfp4 sump bfp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp1a sump bp1 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp1b sump bp1 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp2a sump bp2 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp2b sump bp2 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp3a sump bp3 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp3b sump bp3 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp4a sump bp4 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp4b sump bp4 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp5a sump bp5 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp5b sump bp5 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp6a sump bp6 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcp6b sump bp6 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
 
 * negative side
-xcfn1 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcfn2 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn1 sumn bn1 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn2 sumn bn2 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn3 sumn bn3 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn4 sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn5 sumn bn5 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn6 sumn bn6 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-
-* Estimated bottom-plate parasitics, 4 fF a unit (metal3 plate and its strap
-* to substrate). They hang on driven nodes in both phases, so they load the
-* drivers but leave the Cf to Cs ratio alone.
-cbfp bfp vss 8f
-cbp1 bp1 vss 4f
-cbp2 bp2 vss 4f
-cbp3 bp3 vss 4f
-cbp4 bp4 vss 4f
-cbp5 bp5 vss 4f
-cbp6 bp6 vss 4f
-cbfn bfn vss 8f
-cbn1 bn1 vss 4f
-cbn2 bn2 vss 4f
-cbn3 bn3 vss 4f
-cbn4 bn4 vss 4f
-cbn5 bn5 vss 4f
-cbn6 bn6 vss 4f
-
-* Estimated wire load on the summing nodes (top-plate strap over eight units)
-cwsp sump vss 10f
-cwsn sumn vss 10f
+xcfn1 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfn2 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfn3 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcfn4 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn1a sumn bn1 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn1b sumn bn1 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn2a sumn bn2 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn2b sumn bn2 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn3a sumn bn3 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn3b sumn bn3 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn4a sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn4b sumn bn4 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn5a sumn bn5 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn5b sumn bn5 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn6a sumn bn6 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
+xcn6b sumn bn6 sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44 $ half unit
 
 .ends cap_array

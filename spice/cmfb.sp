@@ -16,8 +16,6 @@ xinv3p ph2db ph2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * sense caps, bottom plate on the outputs
 xsensep cmc senp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, the largest allowed
 xsensen cmc senn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, the largest allowed
-cbsensep senp vss 6f $ estimated bottom-plate parasitic
-cbsensen senn vss 6f $ estimated bottom-plate parasitic
 
 * reset clamps
 * The charge left on cmc when its clamp opens sets the output common mode, so the output clamps
@@ -26,10 +24,4 @@ xclampcn cmc ph2b vref_cm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xclampcp cmc ph2 vref_cm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cancels part of the NMOS charge
 xclampp senp ph2db vcm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ about 1.3 kOhm at 0.85 V at ss, where a PMOS would be off
 xclampn senn ph2db vcm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ about 1.3 kOhm at 0.85 V at ss, where a PMOS would be off
-
-* estimated wire load
-cwcmc cmc vss 2f
-cwph2b ph2b vss 2f
-cwph2d ph2d vss 2f
-cwph2db ph2db vss 2f
 .ends cmfb

@@ -67,22 +67,4 @@ xbpn_diode bpn_mirror bpn_mirror vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.
 * noise near 140 uV at 85 C while settling still takes about 25 ns at ss.
 xbandp outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, paired with xbandn the other way round so each output carries one bottom plate
 xbandn outn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-cbandp outn vss 8f $ estimated bottom-plate parasitic
-cbandn outp vss 8f $ estimated bottom-plate parasitic
-
-* estimated wire load
-cwinp inp vss 2f
-cwinn inn vss 2f
-cwoutp outp vss 2f
-cwoutn outn vss 2f
-cwfoldp foldp vss 2f
-cwfoldn foldn vss 2f
-cwsrcp srcp vss 2f
-cwsrcn srcn vss 2f
-cwtail tail vss 2f
-cwcmc cmc vss 2f
-cwgncp gncp vss 2f
-cwgncn gncn vss 2f
-cwgpcp gpcp vss 2f
-cwgpcn gpcn vss 2f
 .ends opamp
