@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chronosettle.toml
 
-.PHONY: all venv budget encoder layout ramp test pytest signoff clean
+.PHONY: all venv budget encoder layout ramp crossed test pytest signoff clean
 
 all: budget encoder ramp
 
@@ -57,6 +57,18 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.t
 
 signoff: budget encoder layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# crossed corners, outside CI: each block's shortest bench at the crossings of the ranges
+CROSSED := ss_cold_lowrc ss_hot_low ss_cold_high ff_hot_low_highrc ff_cold_high sf_cold fs_hot
+CROSSED_BENCHES := opamp_gain cap_ratio cmfb_block switch_r comparator thresholds settle
+
+crossed: budget encoder layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	  signoff sim signoff/extra/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 1 --out build/crossed/$$corner \
+	    > build/crossed.$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^[a-z_0-9]* [a-z_0-9]*:" build/crossed.*.log
 
 test: pytest signoff
 
