@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chronosettle.toml
 
-.PHONY: all venv budget encoder layout ramp crossed test pytest signoff clean
+.PHONY: all venv budget encoder layout plots ramp crossed test pytest signoff clean
 
 all: budget encoder ramp
 
@@ -43,6 +43,12 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	test -s $@
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_BLOCKS))
+
+# committed picture of the drawn core, from a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py
 
 # main job: the whole stage converting a slow ramp at tt
 ramp: encoder layout
