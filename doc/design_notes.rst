@@ -120,9 +120,97 @@ Whole-stage operating point by transient fallback
   the comparator latches unsettled. Every whole-stage bench starts with warm-up conversions that
   are not judged, and the encoder is held in reset for the first 50 ns.
 
+Code register half in reset
+  The whole-stage decks left rst_n floating, so it sat at 0.72 to 0.76 V at ss and half asserted
+  the code registers' RESET_B. Code bits rose up to 45 ns late and held-high bits sagged to 1.35 V.
+  The conversion deck (and the ramp and reference benches built from it) now drives rst_n low for
+  50 ns and then high, through 200 Ohm like the clocks.
+
+Load power counted as the stage's
+  The next-stage load drew from the stage's own supply, so its logic showed up in power_mw. The
+  load has its own supply now (vddload in benches/supply.inc).
+
+Thresholds moving with the input common mode
+  With the input common mode at 0.80 or 0.90 V instead of 0.85 V, the thresholds moved by about
+  2 mV per mV at the outer comparators and by 1 mV per mV at the inner ones (tt, no mismatch). The
+  four input devices share one tail, so the balance point depends on the difference between the
+  input and ladder common modes, and the devices sit near threshold while the decision is made.
+  A 4 um tail and 0.15 um input devices changed nothing (first attempt).
+
+Bisection printing its own range edge
+  The threshold search ran over +-80 mV, and a threshold outside that range came out as 79.8 mV.
+  The search now covers +-160 mV, and one that ends within a step of its edge prints no figure.
+
+Noise with a fixed 1 pF
+  The kT/C term used 1 pF at every corner while the array is 0.87 pF at ff with low capacitors.
+  The noise deck now measures Cs,tot on a second copy of the run's own capacitor array.
+
 CI passing over an open verdict
   The CI script compared the whole verdict line with the bare words, so an open verdict read as a
   failure. It now matches the verdict at the start of the line.
+
+Layout
+------
+
+The drawn blocks are built by Magic scripts under layout/ (``make layout``) and checked by their
+own configurations in signoff/. The figures below come from those runs on the extracted layout.
+
+Contact cuts written twice
+  Neighbouring devices that share a diffusion strip each wrote their own cuts into the GDS, and
+  KLayout flagged the overlap. The op-amp's GDS is written from a flattened copy of the cell.
+
+Dummies counted as devices
+  LVS drops a dummy only when its gate, source and drain are all one net. Every dummy now has all
+  three terminals tied together.
+
+Bias block listed with no layout
+  Listing the undrawn bias block beside the op-amp made signoff judge the gain rows as met on the
+  schematic only. The op-amp's own bench (benches/opamp_block.sp) now biases it from bench currents
+  through kit-device copies of the bias block's reference branches.
+
+Via cuts at metal ends
+  Via3 cuts flush with the end of a metal4 fence failed both decks (met4.3, m4.3), and via1 and via2
+  at the ends of metal2 straps lacked enclosure. The cuts moved 0.04 um inside and the straps grew.
+
+Unused gate pads
+  The generators' unused gate pads (0.29 x 0.23 um) failed the metal1 area rule. They are 0.4 um
+  wide now.
+
+Stale cells on a rebuild
+  ``load`` read the .mag that the previous run left in build/layout, so a rebuild placed every
+  instance twice. Each script now runs ``cellname create`` before ``load``, and a fresh build gives
+  the same GDS as a rebuild.
+
+Unequal bottom-plate rows
+  The metal1 rows that gather the bottom-plate lines first gave the two sides up to 2 fF different
+  ground capacitance, because a row's capacitance depends on its height and on the lines crossing
+  it. Positive nets fill the rows from the bottom and negative ones from the top, with vss lines at
+  both ends and every line running through all rows. The sides now match within 0.02 fF.
+
+Capacitor unit split in two
+  A single 125 fF unit cannot share its centroid with Cf, so no placement of whole units cancels a
+  gradient in every ratio. Every capacitor is now made of 62.8 fF half units (5.44 um square) whose
+  halves sit point-symmetric about the array centre. The worst extracted ratio error is 0.015%
+  (ff).
+
+Layout fault that crashed the script
+  The first planted layout fault strapped a Cs unit away from its only segment, which left a net
+  with no unit and stopped the script before it wrote a GDS, so the fault run fell back on the old
+  GDS and LVS passed. A crash is no catch. The planted slip now moves two Cf half units to the Cs 6
+  segment, which builds and fails LVS.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at crossings of the process, supply, temperature and passive
+corners (``make crossed``, signoff/extra/crossed.toml), outside CI.
+
+Op-amp gain at fs, 1.7 V, 85 C
+  opamp_gain printed 65.7 dB at the swing ends and 67.2 dB at mid swing, under the plan's 68 dB, with
+  slow PMOS at the low supply and high temperature. srcp sits at 1.40 V, which leaves the PMOS
+  sources and cascodes about 0.45 V for both their saturation voltages with the output at 1.25 V.
+  A longer vcn diode (L = 3 and 4 um) for a higher vboostn changed nothing. No locked corner covers
+  the case, and it stays listed on signoff/pending.
 
 Budget model
 ------------

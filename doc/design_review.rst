@@ -3,8 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it and who worked concrete cases by hand. Each
 finding below was fixed in the plan before design started, and each names the run or test that now
-covers it. A second reading of the plan added findings 14 to 16. Where the covering run is not built
-yet, the finding stays on ``signoff/pending``.
+covers it. A second reading of the plan added findings 14 to 16, and a review of the first cut's
+netlists and waveforms added findings 17 to 26. Where the covering run is not built yet, or the row
+is not met, the finding stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,18 +62,22 @@ yet, the finding stays on ``signoff/pending``.
        figure is the worst code chord over its full span.
      - ``gain`` (chord per code) and ``opamp_gain`` (DC gain at 0.45, 0.85 and 1.25 V)
    * - 7
-     - The largest amplify step is about 1.3 V, not 0.8 V: 0.4 V decided as D = +3 ends at -0.8 V from a
-       next stage still holding its own DAC level.
+     - The largest amplify step is not 0.8 V: 0.4 V decided as D = +3 ends at -0.8 V from a next stage
+       still holding its own DAC level, planned as about 1.3 V.
      - major
-     - The settle stimulus is that step. Slewing is budgeted for 1.3 V, and Vsig = 0.65 V in the model.
+     - The settle stimulus is that step. The band-limit capacitors, Cf and the CMFB absorb most of the
+       next stage's charge, so the step measured at the residue is 0.86 to 0.87 V, and the model's Vsig
+       is half of the 0.866 V measured at ss.
      - ``settle`` with the worst step, printed beside the budget model's prediction
    * - 8
      - A loop break at the flip-around node misses the CMFB loop. In amplify the summing and CMFB
        control nodes have no DC path, so the operating point parks them and any margin looks good.
      - major
-     - Break at amp_out/vres with the CMFB sensing vres. Bench-only 1 TOhm DC paths. The margin is
-       reported only with the outputs within 20 mV of vcm.
-     - ``loop`` (both margins, ``loop_gain_lf_db`` beside the ``gain`` figure)
+     - Break at amp_out/vres with the CMFB sensing vres. Bench-only 1 GOhm DC paths (1 TOhm let the
+       off-switch leakage at 85 C move the summing nodes by 0.2 V). The margin is reported only with
+       the outputs within 20 mV of vcm.
+     - ``loop`` (both margins, ``loop_gain_lowest_db`` and ``loop_gain_10khz_db`` beside the ``gain``
+       bench's ``implied_loop_gain_db``)
    * - 9
      - A start-up bench of the bias core alone never shows an SC CMFB starting from empty capacitors,
        and the first conversions of other benches fall inside its transient.
@@ -88,9 +93,10 @@ yet, the finding stays on ``signoff/pending``.
    * - 11
      - Noise taken as inoise_total in amplify reads 295 to 517 uV and fails a 150 uV circuit.
      - major
-     - The figure is sqrt(2kT/Cs,tot + onoise_total/16), 1 kHz to 10 GHz, with 1 TOhm across each Cf.
-     - ``noise`` (``noise_fstop_change_pct`` for 3 and 30 GHz) and ``tests/test_noise_integration.py``
-       (an RC with a known answer)
+     - The figure is sqrt(2kT/Cs,tot + onoise_total/16), 1 kHz to 10 GHz, with the 1 GOhm summing-node
+       paths of the loop bench.
+     - ``noise`` (``noise_fstop_change_pct`` for 3 and 30 GHz), ``tests/test_noise_integration.py``
+       (an RC with a known answer) and ``tests/test_post_figures.py``
    * - 12
      - The SNDR budget summed to 59.5 dB instead of 59.3 dB.
      - minor
@@ -120,6 +126,6 @@ yet, the finding stays on ``signoff/pending``.
      - The loop bench's 1 TOhm paths pull the summing nodes to the output level instead of vcmi, which
        starves the PMOS pair and overstates the margin.
      - major
-     - A 0.45 V source in series with each 1 TOhm path. Margins are reported only with the summing
+     - A 0.45 V source in series with each 1 GOhm path. Margins are reported only with the summing
        nodes within 20 mV of vcmi too. The noise bench uses the same bias.
-     - ``loop`` (``loop_input_cm_error_mv``) and ``noise``
+     - ``loop`` and ``noise`` (``input_cm_error_mv``, which withholds both figures past 20 mV)
