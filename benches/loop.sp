@@ -21,7 +21,7 @@ echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&level
 alter @vxp[acmag] = 0.5
 alter @vxn[acmag] = 0.5
 alter @vxn[acphase] = 180
-ac dec 20 100 20e9
+ac dec 20 1 20e9
 let tv = -(v(amp_outp) - v(amp_outn))/(v(vresp) - v(vresn))
 wrdata loop_dm_v.txt tv
 alter @vxp[acmag] = 0
@@ -29,7 +29,7 @@ alter @vxn[acmag] = 0
 alter @ixp[acmag] = 0.5
 alter @ixn[acmag] = 0.5
 alter @ixn[acphase] = 180
-ac dec 20 100 20e9
+ac dec 20 1 20e9
 let forward = i(vxn) - i(vxp)
 let ti = -forward/(forward + 1)
 wrdata loop_dm_i.txt ti
@@ -41,14 +41,14 @@ alter @ixn[acphase] = 0
 alter @vxp[acmag] = 0.5
 alter @vxn[acmag] = 0.5
 alter @vxn[acphase] = 0
-ac dec 20 100 20e9
+ac dec 20 1 20e9
 let tv = -(v(amp_outp) + v(amp_outn))/(v(vresp) + v(vresn))
 wrdata loop_cm_v.txt tv
 alter @vxp[acmag] = 0
 alter @vxn[acmag] = 0
 alter @ixp[acmag] = 0.5
 alter @ixn[acmag] = 0.5
-ac dec 20 100 20e9
+ac dec 20 1 20e9
 let forward = -i(vxn) - i(vxp)
 let ti = -forward/(forward + 1)
 wrdata loop_cm_i.txt ti

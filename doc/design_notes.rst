@@ -105,6 +105,11 @@ Summing nodes 0.2 V off at 85 C
   1 TOhm DC paths. The paths are 1 GOhm now (below 1 mV of offset, pole near 640 Hz), and the
   operating point runs with gmin at 1e-15 so that gmin does not compete with them.
 
+Loop phase of -67 degrees at the lowest frequency
+  With the extracted op-amp, capacitor array and CMFB, the sweep's first point (100 Hz) still lay
+  where the 1 GOhm paths shape the feedback, and the margin reader refused its phase as a possible
+  swapped sign. The sweeps now start at 1 Hz, below that region.
+
 Flip-around switch at 150 kOhm in the operating point
   An operating point cannot hold the bootstrap charge. The loop and noise benches give each
   flip-around gate its transient level (0.82 vdd above the residue) behind 100 MOhm, and the loop
