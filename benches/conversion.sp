@@ -299,7 +299,7 @@ xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vresp) v(vresn) v(botp) v(botn) v(topp) v(topn)
 + v(code0) v(code1) v(code2) v(xstage.clkc) v(vddsrc) v(refpsrc) v(refnsrc) v(vcmsrc) v(vcmisrc)
 + i(vsup) i(vrefp_src) i(vrefn_src) i(vcm_src) i(vcmi_src)
-tran 0.1n 4.6u 0 0.2n
+tran 0.1n 4.6u 0 0.5n
 let vin_pins = v(vinp) - v(vinn)
 let vref_pins = v(vrefp) - v(vrefn)
 let vres = v(vresp) - v(vresn)

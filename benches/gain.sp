@@ -48,7 +48,7 @@ xload vddload 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_
 
 .control
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(botp) v(botn) v(topp) v(topn) v(vresp) v(vresn) v(vcm)
-tran 0.1n 4.4u 0 0.2n
+tran 0.1n 4.4u 0 0.5n
 let vin_pins = v(vinp) - v(vinn)
 let vref_pins = v(vrefp) - v(vrefn)
 let bottoms = v(botp) - v(botn)

@@ -87,7 +87,7 @@ def deck(header, netlist, kit_cells, sources, judged, tight=False, reference_ohm
     replacements = {
         r"^let statics = \d+$": f"let statics = {judged}",
         r"^let tones = \d+$": "let tones = 0",
-        r"^tran 0\.1n \S+ 0 0\.2n$": f"tran 0.1n {periods * PERIOD * 1e9:.0f}n 0 0.2n",
+        r"^tran 0\.1n \S+ 0 0\.5n$": f"tran 0.1n {periods * PERIOD * 1e9:.0f}n 0 0.5n",
     }
     for pattern, value in replacements.items():
         text, count = re.subn(pattern, value, text, flags=re.MULTILINE)
