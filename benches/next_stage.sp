@@ -26,20 +26,50 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 
 
 * Bootstrap for the input switch, charged while phi2e is low. 100 fF
-* against about 15 fF on the gate net, devices as in the stage bootstrap.
+* against about 15 fF on the gate net, sequenced as the stage bootstrap
+* (switches_boot): the bottom plate is released 0.4 to 0.65 ns after ck rises
+* and grounded 0.2 to 0.35 ns after it falls, from a delay of its own.
 .subckt next_stage_boot vdd vss ck ckb vin gate top
 xcb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * estimated bottom-plate parasitic of the 100 fF capacitor and gate wire load
 cbot bot vss 3f
 cwg gate vss 3f
-xmc top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbot bot ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmctlp ctl ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmcas gate vdd off vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmoff off ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* charge phase
+* 2 um holds the top plate at vdd while the gate net is first charged
+xmc top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 um keeps the bottom plate near ground while it supplies the gate charge
+xmbot bot botoff vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* minimum size, little channel charge to kick ctl above vdd
+xmctlp ctl ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate pull-down, cascode and a weak xmoff as in switches_boot
+xmcas gate vdd off vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* minimum size, only holds the off node
+xmhold off ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.42/0.5 um, the gate falls over 0.65 ns at ff
+xmoff off ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* track phase
+* 1 um pulls ctl down to the grounded bottom plate within 0.1 ns
 xmctln ctl ck bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 15 fF from ctl to the bottom plate, absorbs the charge xmctlp injects
+xcc bot ctl bot vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.5 um sets the peak gate-charging current that xmbot has to carry
+xmp gate ctl top top sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2 um lifts the bottom plate to vin within 0.2 ns of release
 xma bot gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bottom-plate release delay
+* weak pull-down, sets the release delay
+xdn late1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2 um pull-up, sets the grounding delay
+xdp late1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 50 fF delay load
+xdc vss late1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdb late1 late vdd vss next_stage_inv
+* drives the 6 um xmbot gate
+xdd late botoff vdd vss next_stage_inv wn=1 wp=2
 .ends next_stage_boot
 
 .subckt next_stage vdd vss inp inn phi2e vrefp vrefn vcm dsel botp botn topp topn

@@ -129,3 +129,66 @@ is not met, the finding stays on ``signoff/pending``.
      - A 0.45 V source in series with each 1 GOhm path. Margins are reported only with the summing
        nodes within 20 mV of vcmi too. The noise bench uses the same bias.
      - ``loop`` and ``noise`` (``input_cm_error_mv``, which withholds both figures past 20 mV)
+   * - 17
+     - The whole-stage decks leave rst_n floating. At ss it sits at 0.72 to 0.76 V, half asserting
+       the code registers' reset, so code bits rise up to 45 ns late and held-high bits sag to 1.35 V.
+     - major
+     - rst_n is driven low for 50 ns and then high through 200 Ohm, in the conversion deck and in the
+       ramp and reference benches built from it.
+     - ``conversion``, ``ramp`` and ``references`` rows
+   * - 18
+     - At each track start the bootstrap capacitor's bottom plate and ctl swing below ground before
+       the input device ties the plate to the input, which puts up to 2.29 V across bootstrap devices
+       at ff (2.04 V at ss), past the 1.95 V to which the kit's 1.8 V models hold.
+     - major
+     - BOOTSTRAP_FIX
+     - ``bootstrap_overstress`` (``overstress`` deck, every corner)
+   * - 19
+     - The thresholds follow the input common mode by about 2 mV per mV at the outer comparators, so
+       an input 50 mV off vcm moves them by about 100 mV. The threshold search also printed the edge
+       of its +-80 mV range as a figure.
+     - major
+     - THRESHOLD_FIX The search covers +-160 mV and prints no figure when it ends at its edge.
+     - ``threshold_error_input_cm`` (20 samples at 0.80 and 0.90 V) and
+       ``tests/test_thresholds_bench.py``
+   * - 20
+     - The settle deck and finding 7 describe a 1.3 V step, but the residue sees 0.86 to 0.87 V, so
+       the model's prediction beside the settle figure referred to another step.
+     - minor
+     - Deck text and finding 7 corrected. The model's Vsig is half of the step measured at ss.
+     - ``settle`` (``settle_largest_error_v`` beside ``budget_settle_ns``)
+   * - 21
+     - The noise figure's kT/C term used 1 pF at every corner, while Cs,tot is 0.87 pF at ff with
+       low capacitors.
+     - minor
+     - The noise deck measures Cs,tot on a copy of the run's own capacitor array.
+     - ``noise`` (``cs_total_pf``)
+   * - 22
+     - The loop bench printed the flip-around gate drive that the bench itself imposes.
+     - minor
+     - The figure is gone. The bench's 0.82 vdd stays a stated bench assumption.
+     - ``loop``
+   * - 23
+     - On a loaded machine the conversion bench ran past its 15-minute time-out at every corner.
+     - major
+     - The whole-stage decks step at most 0.5 ns (1.5 times faster, held residues unchanged to 1 uV),
+       and every bench's time-out is at least three times its unloaded run time.
+     - CI log and the README's table of bench times
+   * - 24
+     - The figures of the loop, noise, conversion, start-up, sampler, ramp and reference benches had no
+       test, the ramp bench fell back on a machine path for the kit, and one deck ran nowhere.
+     - major
+     - Tests with known answers, both orders and garbled input for every figure. A missing PDK_ROOT
+       stops the bench. The unused bias deck is removed.
+     - ``tests/test_post_figures.py``, ``tests/test_post.py``, ``tests/test_measure.py``
+   * - 25
+     - The tap disturbance at the decision and the output common mode under mismatch had budgets but
+       no rows.
+     - minor
+     - Rows for both.
+     - ``ladder_kickback`` (every corner) and ``output_cm_mismatch`` (10 samples)
+   * - 26
+     - The next-stage load drew from the stage's supply, so its logic counted in the power figure.
+     - minor
+     - The load has its own supply.
+     - ``power`` (``conversion``)
