@@ -141,14 +141,18 @@ is not met, the finding stays on ``signoff/pending``.
        the input device ties the plate to the input, which puts up to 2.29 V across bootstrap devices
        at ff (2.04 V at ss), past the 1.95 V to which the kit's 1.8 V models hold.
      - major
-     - BOOTSTRAP_FIX
+     - The bottom plate is released 0.45 to 0.8 ns after the switch clock rises and grounded shortly
+       after it falls, from a skewed inverter into a MOS capacitor. The plate pull-down, cascode and
+       charge devices are resized, a PMOS holds the cascode's lower node at vdd while tracking, and
+       the next-stage bootstrap uses the same scheme.
      - ``bootstrap_overstress`` (``overstress`` deck, every corner)
    * - 19
      - The thresholds follow the input common mode by about 2 mV per mV at the outer comparators, so
        an input 50 mV off vcm moves them by about 100 mV. The threshold search also printed the edge
        of its +-80 mV range as a figure.
      - major
-     - THRESHOLD_FIX The search covers +-160 mV and prints no figure when it ends at its edge.
+     - Not fixed yet. A wider tail and shorter input devices changed nothing, and the row stays on
+       ``signoff/pending``. The search covers +-160 mV and prints no figure when it ends at its edge.
      - ``threshold_error_input_cm`` (20 samples at 0.80 and 0.90 V) and
        ``tests/test_thresholds_bench.py``
    * - 20
