@@ -64,6 +64,32 @@ Input pins dipping 28 mV at the end of phi1
   bottom-plate enable fixed it. About 19 mV of common-mode gate coupling remains, after the
   comparators have decided.
 
+Bootstrap devices past 1.95 V
+  At every track start the bootstrap capacitor's bottom plate and ctl swung to about -0.35 V before
+  the input device tied the plate to the input, which put up to 2.29 V across bootstrap devices at
+  ff. The plate was released while the gate net was still charging from the top plate, so the plate
+  was pulled below ground through the device holding it, and the control pull-up kicked ctl above
+  vdd. The 0.5 um delay inverters also drove their own outputs to 2.41 V at ff. The plate is now
+  released 0.45 to 0.8 ns after the switch clock rises, from a skewed minimum-length inverter into
+  a MOS capacitor. The plate pull-down is 10 um, the gate cascode 8 um, a 2 um PMOS holds the
+  cascode's lower node at vdd while tracking, and a MOS capacitor ties ctl to the plate. The
+  largest bootstrap device voltage is 1.94 V at ff on the extracted switches.
+
+Clock lines coupling past 1.95 V
+  The first switches layout reached 1.98 V at ff through long parallel clock tracks and pins that
+  coupled into each other. Shields between the tracks, reordered tracks, output columns set off
+  from the inputs and 8 fF on seven small clock-stage outputs brought them back under 1.95 V,
+  except for the node between the series PMOS of the n-side DAC NOR gates (1.963 V at ff, listed
+  on signoff/pending). Swapping the NOR inputs only moved the peak to the output.
+
+Generated devices off their origin
+  With one gate pad, the kit's generator centres the cell rather than the device, which then sits
+  0.155 um (nfet) or 0.18 um (pfet) from the pad. The switches script compensates.
+
+Overshoot that was not there
+  Trapezoidal integration rang on the clock nodes and showed up to 50 mV of overshoot in the
+  overstress deck. That deck integrates with gear.
+
 DAC PMOS 7 kOhm at ss
   With its body at vdd the 1.5 um device was weak at 1.25 V. It is 6 um now.
 
@@ -149,6 +175,12 @@ Bisection printing its own range edge
 Noise with a fixed 1 pF
   The kT/C term used 1 pF at every corner while the array is 0.87 pF at ff with low capacitors.
   The noise deck now measures Cs,tot on a second copy of the run's own capacitor array.
+
+Whole-stage decks past their time-out
+  With the extracted core the conversion deck ran past 15 minutes at tt on a loaded machine. The
+  step was limited to 0.2 ns. At 0.5 ns the same six conversions ran 1.5 times faster and the held
+  residues agreed to 1 uV (the input at the sampling instant to 7 uV), so the conversion, ramp,
+  reference and gain decks now step at most 0.5 ns.
 
 CI passing over an open verdict
   The CI script compared the whole verdict line with the bare words, so an open verdict read as a

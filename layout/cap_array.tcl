@@ -4,33 +4,11 @@ snap internal
 cellname create cap_array
 load cap_array
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# unit-local rectangle, mirrored in x on the right half
-proc urect {layer x y flip lx1 ly1 lx2 ly2} {
-    if {$flip} {
-        rect $layer [expr {$x - $lx2}] [expr {$y + $ly1}] [expr {$x - $lx1}] [expr {$y + $ly2}]
-    } else {
-        rect $layer [expr {$x + $lx1}] [expr {$y + $ly1}] [expr {$x + $lx2}] [expr {$y + $ly2}]
-    }
-}
+source [file join [file dirname [info script]] lib shapes.tcl]
 
 proc tag {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-}
-
-proc place {cell name x y flip} {
-    box 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    }
-    identify $name
 }
 
 # Half unit of 62.8 fF. The generator draws the plate (metal3) at +-3.65 x +-2.92,
@@ -87,15 +65,15 @@ for {set c -1} {$c <= 8} {incr c} {
         if {[info exists site($c,$r)]} {
             set net $site($c,$r)
             if {![info exists count($net)]} { set count($net) 0 }
-            place $unit "c_${net}_$count($net)" $col_x($c) $row_y($r) $flip
+            place_mirrored $unit "c_${net}_$count($net)" $col_x($c) $row_y($r) $flip
             incr count($net)
         } else {
-            place $unit "dummy_$count(dummy)" $col_x($c) $row_y($r) $flip
+            place_mirrored $unit "dummy_$count(dummy)" $col_x($c) $row_y($r) $flip
             incr count(dummy)
 
             # both plates to the fence on the strip side
-            urect metal4 $col_x($c) $row_y($r) $flip 1.795 -1.5 3.15 1.5
-            urect metal4 $col_x($c) $row_y($r) $flip 3.63 -1.5 4.2 1.5
+            mirrored_rect metal4 $col_x($c) $row_y($r) $flip 1.795 -1.5 3.15 1.5
+            mirrored_rect metal4 $col_x($c) $row_y($r) $flip 3.63 -1.5 4.2 1.5
         }
     }
 }
@@ -158,9 +136,9 @@ foreach key [array names site] {
     set y $row_y($r)
     set reach [expr {$bus_y([expr {$r < 2 ? 1 : 3}]) - $y}]
     if {$reach > 0} {
-        urect metal4 $col_x($c) $y $flip -2.0 2.3 -1.4 $reach
+        mirrored_rect metal4 $col_x($c) $y $flip -2.0 2.3 -1.4 $reach
     } else {
-        urect metal4 $col_x($c) $y $flip -2.0 $reach -1.4 -2.3
+        mirrored_rect metal4 $col_x($c) $y $flip -2.0 $reach -1.4 -2.3
     }
 }
 
@@ -191,23 +169,23 @@ foreach key [array names site] {
     set final [expr {2.55 - 0.6 * $r}]
     set end [expr {$guard_bottom - $y - 0.3}]
 
-    urect via2 $x $y $flip 2.41 -0.14 2.69 0.14
+    mirrored_rect via2 $x $y $flip 2.41 -0.14 2.69 0.14
     if {$r == 0} {
-        urect metal2 $x $y $flip 2.4 $end 2.7 0.2
+        mirrored_rect metal2 $x $y $flip 2.4 $end 2.7 0.2
     } else {
         set jog [expr {$jog_y($r) - $y}]
-        urect metal2 $x $y $flip 2.4 [expr {$jog - 0.15}] 2.7 0.2
-        urect metal2 $x $y $flip [expr {$final - 0.15}] [expr {$jog - 0.15}] 2.7 [expr {$jog + 0.15}]
-        urect metal2 $x $y $flip [expr {$final - 0.15}] $end [expr {$final + 0.15}] [expr {$jog + 0.15}]
+        mirrored_rect metal2 $x $y $flip 2.4 [expr {$jog - 0.15}] 2.7 0.2
+        mirrored_rect metal2 $x $y $flip [expr {$final - 0.15}] [expr {$jog - 0.15}] 2.7 [expr {$jog + 0.15}]
+        mirrored_rect metal2 $x $y $flip [expr {$final - 0.15}] $end [expr {$final + 0.15}] [expr {$jog + 0.15}]
     }
     set line_x [expr {$flip ? $x - $final : $x + $final}]
-    urect via1 $line_x $collect_y($net) 0 -0.13 -0.13 0.13 0.13
+    mirrored_rect via1 $line_x $collect_y($net) 0 -0.13 -0.13 0.13 0.13
     lappend collect_x($net) $line_x
 
     # pin on the line of the unit in row 0 or 1 of its own half
     if {$r <= 1} {
         set pin_y [expr {$pin_bottom - $y}]
-        urect metal2 $line_x $y 0 -0.15 $pin_y 0.15 $end
+        mirrored_rect metal2 $line_x $y 0 -0.15 $pin_y 0.15 $end
         tag $net metal2 [expr {$line_x - 0.15}] $pin_bottom [expr {$line_x + 0.15}] [expr {$pin_bottom + 0.5}]
     }
 }

@@ -4,19 +4,7 @@ snap internal
 cellname create cmfb
 load cmfb
 
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-# rectangle in a device's own coordinates, mirrored in x when flip is set
-proc lrect {layer x y flip lx1 ly1 lx2 ly2} {
-    if {$flip} {
-        rect $layer [expr {$x - $lx1}] [expr {$y + $ly1}] [expr {$x - $lx2}] [expr {$y + $ly2}]
-    } else {
-        rect $layer [expr {$x + $lx1}] [expr {$y + $ly1}] [expr {$x + $lx2}] [expr {$y + $ly2}]
-    }
-}
+source [file join [file dirname [info script]] lib shapes.tcl]
 
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
@@ -45,16 +33,6 @@ proc tag {name layer x y} {
     label $name c $layer
 }
 
-proc place {cell name x y flip} {
-    box 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    }
-    identify $name
-}
-
 proc device {type args} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
 }
@@ -70,8 +48,8 @@ set drive_p [device pfet_01v8 w 2 l 0.15 nf 1]
 load cmfb
 
 # sense caps, top plates facing each other across the centre
-place $sense xsensep -6.0 0 1
-place $sense xsensen 6.0 0 0
+place_mirrored $sense xsensep -6.0 0 1
+place_mirrored $sense xsensen 6.0 0 0
 rect metal4 -1.3 -1.0 1.3 1.0
 
 # cmc down the middle; its metal3 landing keeps 1.34 um clear of the MIM caps (capm.11)
@@ -79,18 +57,18 @@ rect metal4 -0.3 -1.0 0.3 -6.35
 stack 0 -6.1 via2 via3
 
 # output clamps under the caps, cmc clamps between them
-place $clamp_out xclampp -6.0 -10.5 1
-place $clamp_out xclampn 6.0 -10.5 0
-place $clamp_cmn xclampcn 0 -8.0 0
-place $clamp_cmp xclampcp 0 -12.5 0
+place_mirrored $clamp_out xclampp -6.0 -10.5 1
+place_mirrored $clamp_out xclampn 6.0 -10.5 0
+place_mirrored $clamp_cmn xclampcn 0 -8.0 0
+place_mirrored $clamp_cmp xclampcp 0 -12.5 0
 
 # inverter chain: ph2 -> ph2b (x -4) -> ph2d (x +4) -> ph2db (x 0)
-place $inv_n xinv1n -4.0 -20.0 0
-place $inv_p xinv1p -4.0 -24.0 0
-place $inv_n xinv2n 4.0 -20.0 0
-place $inv_p xinv2p 4.0 -24.0 0
-place $drive_n xinv3n 0.0 -20.0 0
-place $drive_p xinv3p 0.0 -24.0 0
+place_mirrored $inv_n xinv1n -4.0 -20.0 0
+place_mirrored $inv_p xinv1p -4.0 -24.0 0
+place_mirrored $inv_n xinv2n 4.0 -20.0 0
+place_mirrored $inv_p xinv2p 4.0 -24.0 0
+place_mirrored $drive_n xinv3n 0.0 -20.0 0
+place_mirrored $drive_p xinv3p 0.0 -24.0 0
 
 # Output clamps. The odd strips are the clamped output, the even strips vcm,
 # and the eight gate fingers join on the side facing the centre.
@@ -100,40 +78,40 @@ foreach {x flip out} {-6.0 1 senp 6.0 0 senn} {
     # output strips to the bottom plate of the sense cap above
     foreach k {1 3 5 7} {
         set lx [expr {-1.92 + 0.48 * $k}]
-        lrect metal1 $x $y $flip [expr {$lx - 0.145}] 1.02 [expr {$lx + 0.145}] 1.38
-        lrect via1 $x $y $flip [expr {$lx - 0.13}] 1.07 [expr {$lx + 0.13}] 1.33
+        mirrored_rect metal1 $x $y $flip [expr {$lx - 0.145}] 1.02 [expr {$lx + 0.145}] 1.38
+        mirrored_rect via1 $x $y $flip [expr {$lx - 0.13}] 1.07 [expr {$lx + 0.13}] 1.33
     }
-    lrect metal2 $x $y $flip -1.8 1.05 4.19 1.35
-    lrect metal2 $x $y $flip 3.89 1.05 4.19 7.2
-    lrect via2 $x $y $flip 3.9 6.86 4.18 7.14
-    lrect metal3 $x $y $flip 3.79 6.75 4.29 7.25
+    mirrored_rect metal2 $x $y $flip -1.8 1.05 4.19 1.35
+    mirrored_rect metal2 $x $y $flip 3.89 1.05 4.19 7.2
+    mirrored_rect via2 $x $y $flip 3.9 6.86 4.18 7.14
+    mirrored_rect metal3 $x $y $flip 3.79 6.75 4.29 7.25
 
     # vcm strips
     foreach k {0 2 4 6 8} {
         set lx [expr {-1.92 + 0.48 * $k}]
-        lrect metal1 $x $y $flip [expr {$lx - 0.145}] -1.38 [expr {$lx + 0.145}] -1.02
-        lrect via1 $x $y $flip [expr {$lx - 0.13}] -1.33 [expr {$lx + 0.13}] -1.07
+        mirrored_rect metal1 $x $y $flip [expr {$lx - 0.145}] -1.38 [expr {$lx + 0.145}] -1.02
+        mirrored_rect via1 $x $y $flip [expr {$lx - 0.13}] -1.33 [expr {$lx + 0.13}] -1.07
     }
-    lrect metal2 $x $y $flip -2.28 -1.35 3.45 -1.05
-    lrect metal2 $x $y $flip 3.15 -1.35 3.45 -4.485
-    lrect via2 $x $y $flip 3.16 -4.44 3.44 -4.16
-    lrect metal3 $x $y $flip 3.05 -4.55 3.55 -4.05
+    mirrored_rect metal2 $x $y $flip -2.28 -1.35 3.45 -1.05
+    mirrored_rect metal2 $x $y $flip 3.15 -1.35 3.45 -4.485
+    mirrored_rect via2 $x $y $flip 3.16 -4.44 3.44 -4.16
+    mirrored_rect metal3 $x $y $flip 3.05 -4.55 3.55 -4.05
 
     # gate fingers, top and bottom straps joined by a metal2 leg
-    lrect metal1 $x $y $flip -3.06 2.66 1.825 2.89
-    lrect metal1 $x $y $flip -3.06 -2.89 1.345 -2.66
+    mirrored_rect metal1 $x $y $flip -3.06 2.66 1.825 2.89
+    mirrored_rect metal1 $x $y $flip -3.06 -2.89 1.345 -2.66
     foreach ly {2.775 -2.775} {
-        lrect metal1 $x $y $flip -3.06 [expr {$ly - 0.16}] -2.74 [expr {$ly + 0.16}]
-        lrect via1 $x $y $flip -3.03 [expr {$ly - 0.13}] -2.77 [expr {$ly + 0.13}]
+        mirrored_rect metal1 $x $y $flip -3.06 [expr {$ly - 0.16}] -2.74 [expr {$ly + 0.16}]
+        mirrored_rect via1 $x $y $flip -3.03 [expr {$ly - 0.13}] -2.77 [expr {$ly + 0.13}]
     }
-    lrect metal2 $x $y $flip -3.06 -2.935 -2.74 2.935
-    lrect metal2 $x $y $flip -3.05 -6.3 -2.75 -2.6
-    lrect via2 $x $y $flip -3.04 -6.14 -2.76 -5.86
-    lrect metal3 $x $y $flip -3.15 -6.25 -2.65 -5.75
+    mirrored_rect metal2 $x $y $flip -3.06 -2.935 -2.74 2.935
+    mirrored_rect metal2 $x $y $flip -3.05 -6.3 -2.75 -2.6
+    mirrored_rect via2 $x $y $flip -3.04 -6.14 -2.76 -5.86
+    mirrored_rect metal3 $x $y $flip -3.15 -6.25 -2.65 -5.75
 
     # guard ring to the vss rail
-    lrect mcon $x $y $flip -0.085 -3.37 0.085 -3.2
-    lrect metal1 $x $y $flip -0.2 -3.14 0.2 -8.15
+    mirrored_rect mcon $x $y $flip -0.085 -3.37 0.085 -3.2
+    mirrored_rect metal1 $x $y $flip -0.2 -3.14 0.2 -8.15
 
     tag $out metal2 [expr {$flip ? $x - 4.04 : $x + 4.04}] -4.0
 }

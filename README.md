@@ -23,16 +23,25 @@ The blocks are hand-written SPICE in `spice/`, one block a file, from `nfet_01v8
 synthesised onto `sky130_fd_sc_hd`, and its cell netlist runs at transistor level in every
 whole-stage simulation.
 
-| Block | File | Contents |
-|---|---|---|
-| switches | `spice/switches.sp` | bootstrapped input switches, top-plate switch to vcmi, DAC switches, bootstrapped flip-around switch, output short, clock drivers, comparator clock |
-| cap_array | `spice/cap_array.sp` | per side Cf = 2 x 125 fF and six 125 fF Cs half-units |
-| opamp | `spice/opamp.sp` | folded cascode, PMOS input pair, four gain boosters |
-| cmfb | `spice/cmfb.sp` | switched-capacitor CMFB on the residue nodes |
-| bias | `spice/bias.sp` | constant-gm core on `res_high_po` with start-up, cascode and booster levels, CMFB replica |
-| ladder | `spice/ladder.sp` | 16 x 1 kOhm `res_high_po` between vrefp and vrefn |
-| comparator | `spice/comparator.sp` | StrongARM with signal and threshold pairs and a NAND latch |
-| encoder | `rtl/encoder.sv` | bubble correction, ones count, code register |
+The four blocks of the MDAC core are drawn by Magic scripts in `layout/` with the kit's device
+generators (`make layout`). Each has its own configuration in `signoff/` that requires zero DRC
+errors (KLayout and Magic), an LVS match and one row on the block alone, and every whole-stage
+bench simulates their extracted netlists (capacitance only). The wiring between the blocks in
+`core.sp`, `mdac.sp` and `stage.sp` is still an estimate, and bias, ladder and comparators are
+simulated from their schematics.
+
+| Block | File | Contents | Drawn |
+|---|---|---|---|
+| switches | `spice/switches.sp` | bootstrapped input switches, top-plate switch to vcmi, DAC switches, bootstrapped flip-around switch, output short, clock drivers, comparator clock | `layout/switches.tcl`, 17,141 um2 |
+| cap_array | `spice/cap_array.sp` | per side Cf = 250 fF and six 125 fF Cs half-units, all of 62.8 fF units in common centroid with a ring of dummies | `layout/cap_array.tcl`, 4,437 um2 |
+| opamp | `spice/opamp.sp` | folded cascode, PMOS input pair, four gain boosters | `layout/opamp.tcl`, 10,760 um2 |
+| cmfb | `spice/cmfb.sp` | switched-capacitor CMFB on the residue nodes | `layout/cmfb.tcl`, 748 um2 |
+| bias | `spice/bias.sp` | constant-gm core on `res_high_po` with start-up, cascode and booster levels, CMFB replica | no |
+| ladder | `spice/ladder.sp` | 16 x 1 kOhm `res_high_po` between vrefp and vrefn | no |
+| comparator | `spice/comparator.sp` | StrongARM with signal and threshold pairs and a NAND latch | no |
+| encoder | `rtl/encoder.sv` | bubble correction, ones count, code register | no |
+
+![Drawn capacitor array (left) and op-amp (right)](doc/plots/core_layout.png)
 
 ## Results
 
@@ -69,9 +78,9 @@ error, held against live residue, reference-source impedance) are rows of the sa
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
 kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
 parasitics scaling as (0.175/Veff)^2 with coefficients fitted by `make` from ngspice runs of
-`nfet_01v8` and `pfet_01v8`. At ss it picks V'eff = 0.15 V and 139 uA per input device within
-1.0 mA at ff, and predicts 28 ns of settling; the settle bench prints that prediction beside its
-own figure.
+`nfet_01v8` and `pfet_01v8`. Its Vsig is half of the 0.866 V step that the settle bench measures
+at ss. At ss it picks V'eff = 0.14 V and 139 uA per input device within 1.0 mA at ff, and predicts
+27.2 ns of settling. The settle bench prints that prediction beside its own figure.
 
 ## Building and testing
 
@@ -83,10 +92,16 @@ make test     # the project's own tests, then `signoff run` on each configuratio
 ```
 
 `make` prints the budget model's op-amp point and each of the 64 ramp conversions with its code and
-residue. `make test` is what CI runs (`.ci/run`).
+residue. `make test` is what CI runs (`.ci/run`). Three more targets are not part of CI:
 
-The project needs ngspice, Yosys (with `read_slang`), the sky130A kit under `$PDK_ROOT`, Python 3.11
-with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads
+| Target | What it does |
+|---|---|
+| `make layout` | draws the four core blocks into `build/layout/*.gds` (also a step of `make` and `make test`) |
+| `make plots` | redraws `doc/plots/core_layout.png` from the GDS (needs a Python with the klayout module, `$PYTHON_EXE`) |
+| `make crossed` | each block's shortest bench at seven crossed corners (`signoff/extra/crossed.toml`), outside CI |
+
+The project needs ngspice, Yosys (with `read_slang`), Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. While rows or parts are still open the verdict is `SIGNOFF OPEN`, and
 each open item is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -95,9 +110,10 @@ each open item is listed with its reason in `signoff/pending`, which CI prints.
 | Path | Contents |
 |---|---|
 | `spice/` | the blocks and the levels above them |
+| `layout/` | the Magic scripts that draw the core blocks, their shared procedures and the layout picture's script |
 | `benches/` | ngspice benches, their stimulus generator and the measurement code |
 | `model/` | the budget model and its device characterisation deck |
 | `rtl/`, `scripts/` | the encoder and its synthesis to a SPICE netlist |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the whole-stage configuration, one configuration for each drawn block, the locked limits, the pending list and the crossed-corner configuration |
 | `tests/` | the project's tests, planted faults and their inputs |
 | `doc/` | the design review and the design notes |
