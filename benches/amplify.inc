@@ -41,7 +41,12 @@ rcmc cmcdc cmc 1e9 noisy=0
 
 * The flip-around switches are bootstrapped: in a transient their MIM holds about 0.82 vdd from gate
 * to residue, which an operating point cannot keep, so each gate gets that level behind 100 MOhm.
+* The capacitor's top plate is xbootfp.top in the schematic and xbootfp_top in the extracted
+* switches, and a bench line is not renamed with them, so each name gets its own path. The one that
+* names no net of the run only loads its source.
 vbootfp bootfp vresp dc {0.82*vdd}
 rbootfp bootfp xmdac.xcore.xswitches.xbootfp.top 1e8 noisy=0
+rbootfpx bootfp xmdac.xcore.xswitches.xbootfp_top 1e8 noisy=0
 vbootfn bootfn vresn dc {0.82*vdd}
 rbootfn bootfn xmdac.xcore.xswitches.xbootfn.top 1e8 noisy=0
+rbootfnx bootfn xmdac.xcore.xswitches.xbootfn_top 1e8 noisy=0

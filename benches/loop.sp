@@ -15,7 +15,12 @@ let sump = v(sump)
 let sumn = v(sumn)
 let levelcm = v(vcm)
 let levelcmi = v(vcmi)
-echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi cmc $cmchold" > post.txt
+let flipdrive = v(xmdac.xcore.xswitches.fgatep) - v(vresp)
+let flipdriven = v(xmdac.xcore.xswitches.fgaten) - v(vresn)
+if flipdriven < flipdrive
+  let flipdrive = flipdriven
+end
+echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi flipdrive $&flipdrive cmc $cmchold" > post.txt
 
 * differential: half a volt on each side, opposite phases
 alter @vxp[acmag] = 0.5

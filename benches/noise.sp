@@ -27,7 +27,12 @@ let sump = v(sump)
 let sumn = v(sumn)
 let levelcm = v(vcm)
 let levelcmi = v(vcmi)
-echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi cs_total $cs_total" > post.txt
+let flipdrive = v(xmdac.xcore.xswitches.fgatep) - v(vresp)
+let flipdriven = v(xmdac.xcore.xswitches.fgaten) - v(vresn)
+if flipdriven < flipdrive
+  let flipdrive = flipdriven
+end
+echo "outp $&outp outn $&outn sump $&sump sumn $&sumn vcm $&levelcm vcmi $&levelcmi flipdrive $&flipdrive cs_total $cs_total" > post.txt
 noise v(vresp,vresn) vsrcp dec 20 1e3 3e9
 let total = onoise_total
 echo "onoise_3g $&total" >> post.txt

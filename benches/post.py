@@ -145,6 +145,9 @@ def amplify_operating_point(values):
     print(f"input_cm_error_mv = {off_input * 1e3:.2f}")
     if off_output > limit or off_input > limit:
         raise MeasureError("operating point: outputs or summing nodes more than 20 mV from their levels; no figure reported")
+    # the bench holds each flip-around gate 0.82 vdd above its residue; half of that means the path is lost
+    if "flipdrive" not in values or values["flipdrive"] < 0.7:
+        raise MeasureError("operating point: the flip-around gates are not driven; no figure reported")
 
 
 def loop(folder):

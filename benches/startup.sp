@@ -29,7 +29,7 @@ xbiasb vddb 0 bvbp bvbn bvcp bvboostp bvboostn bvref_cm bias
 .control
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vresp) v(vresn) v(botp) v(botn) v(topp) v(topn)
 + v(xmdac.vbp) v(xmdac.vbn) v(xmdac.vcp) v(xmdac.vboostp) v(xmdac.vboostn) v(xmdac.vref_cm)
-tran 0.1n 14u 0 0.5n
+tran 0.1n 14u 0 1n
 let vin_pins = v(vinp) - v(vinn)
 let vref_pins = v(vrefp) - v(vrefn)
 let cm = (v(vresp) + v(vresn))/2

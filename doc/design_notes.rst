@@ -136,6 +136,19 @@ Loop phase of -67 degrees at the lowest frequency
   where the 1 GOhm paths shape the feedback, and the margin reader refused its phase as a possible
   swapped sign. The sweeps now start at 1 Hz, below that region.
 
+Phase margin of 27 degrees at ss on the extracted switches
+  The loop and noise benches hold each flip-around gate at its transient level through a path to
+  the bootstrap capacitor's top plate, named xbootfp.top. In the extracted switches that net is
+  xbootfp_top, so the path went nowhere, the flip-around switch sat nearly off in the operating
+  point, and its resistance with Cf put a pole near 10 MHz (27 degrees at ss). Each name now gets
+  its own path, and both benches withhold their figures unless the flip-around gates are driven.
+  The margin at ss is 89 degrees again.
+
+Whole-stage benches past 30-minute time-outs in CI
+  On a clean clone with every core busy, the conversion and start-up decks of the extracted stage
+  ran past 30 minutes (about 14 minutes of CPU each, at 43% of a core). Their time-outs are 60
+  minutes now, and the start-up deck steps at most 1 ns.
+
 Flip-around switch at 150 kOhm in the operating point
   An operating point cannot hold the bootstrap charge. The loop and noise benches give each
   flip-around gate its transient level (0.82 vdd above the residue) behind 100 MOhm, and the loop

@@ -24,7 +24,7 @@ def figures(text):
 
 # loop
 
-OPERATING_POINT = "outp 0.851 outn 0.851 sump 0.401 sumn 0.401 vcm 0.85 vcmi 0.40 cmc 0.74\n"
+OPERATING_POINT = "outp 0.851 outn 0.851 sump 0.401 sumn 0.401 vcm 0.85 vcmi 0.40 flipdrive 1.47 cmc 0.74\n"
 
 
 def write_loop(folder, gain, frequency, operating_point=OPERATING_POINT):
@@ -59,6 +59,16 @@ def test_loop_refuses_an_operating_point_off_its_levels(tmp_path):
     frequency = np.logspace(2, 10, 801)
     write_loop(tmp_path, two_pole(frequency, 1000.0, 1e5, 1e8), frequency, OPERATING_POINT.replace("outp 0.851", "outp 0.09"))
     with pytest.raises(MeasureError, match="20 mV"):
+        post.loop(tmp_path)
+
+
+def test_loop_refuses_undriven_flip_around_gates(tmp_path):
+    frequency = np.logspace(2, 10, 801)
+    write_loop(tmp_path, two_pole(frequency, 1000.0, 1e5, 1e8), frequency, OPERATING_POINT.replace("flipdrive 1.47", "flipdrive 0.05"))
+    with pytest.raises(MeasureError, match="flip-around"):
+        post.loop(tmp_path)
+    write_loop(tmp_path, two_pole(frequency, 1000.0, 1e5, 1e8), frequency, OPERATING_POINT.replace("flipdrive 1.47 ", ""))
+    with pytest.raises(MeasureError, match="flip-around"):
         post.loop(tmp_path)
 
 
