@@ -45,35 +45,60 @@ simulated from their schematics.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run` of
-`signoff/chronosettle.toml` at tt (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C). That run
-writes the full table to `build/signoff/chronosettle/spec/table.md`. The worst corner is named.
+The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
+(capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. Most
+figures below come from one clean-clone run of `.ci/run` at commit be16118 on 8 cores, at tt
+(1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C); that run writes the full table to
+`build/signoff/chronosettle/spec/table.md`. That run did not finish every row: its conversion and
+start-up decks hit their 30-minute time-outs with every core busy, and its loop and noise benches
+lost the flip-around gate drive on the extracted switches (27 degrees at ss). Both are mended, and
+the loop and noise figures below come from `signoff sim` runs of those two benches after the fix.
+The whole run has not been repeated since.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Residue settling to 0.1% of full scale, worst 1.3 V step | at most 80 ns | 32.0 ns (17.7 at ff) | ss | schematic |
-| Closed-loop gain error, worst of code chord and DAC step | at most 0.4% | 0.090% | ff | schematic |
-| Gain error over 10 mismatch samples | at most 0.4% | 0.102% | tt | schematic |
-| Differential loop phase margin | at least 60 deg | 85.6 deg | ff | schematic |
-| Common-mode (CMFB) loop phase margin | at least 60 deg | 79.3 deg | ff | schematic |
-| Input-referred noise at 85 C (estimate from .noise) | at most 250 uVrms | 178 uVrms | ff | schematic |
+| Residue settling to 0.1% of full scale, worst step (0.81 V at the residue) | at most 80 ns | 42.3 ns (budget model 27.2 ns) | ss | extracted core |
+| Settling, stretch | at most 60 ns | 42.3 ns | ss | extracted core |
+| Closed-loop gain error, worst of code chord and DAC step | at most 0.4% | 0.231% | ff | extracted core |
+| Gain error over 10 mismatch samples | at most 0.4% | 0.246% | tt | extracted core |
+| Differential loop phase margin | at least 60 deg | 85.1 deg | ff | extracted core |
+| Common-mode (CMFB) loop phase margin | at least 60 deg | 79.6 deg | tt | extracted core |
+| Input-referred noise at 85 C (estimate from .noise) | at most 250 uVrms | 178 uVrms | ff | extracted core |
 | Comparator threshold error over 20 mismatch samples | at most 60 mV | 28.9 mV | tt | schematic |
-| Power at 5 MS/s, every supply and reference pin | at most 5.4 mW | 1.57 mW | tt | schematic |
-| Whole stage, wrong codes (16 conversions and a 1 MHz tone segment) | 0 | 0 | every corner | schematic |
-| Whole stage, residue error against 4 Vin - D Vref | at most 6.4 mV | 0.60 mV | ff | schematic |
-| Slow 64-step ramp, wrong codes | 0 | 0 | tt | schematic |
-| Slow ramp, residue error | at most 6.4 mV | 0.26 mV | tt | schematic |
-| Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.001 mV | tt | schematic |
-| Start-up after the supply ramp (2 us with clocks; bias alone on 1 ms) | at most 10 us | 0.19 us | ss | schematic |
+| Threshold error, input common mode at 0.80 and 0.90 V | at most 60 mV | 121.4 mV, unmet | tt | schematic |
+| Output common mode over 10 mismatch samples | at most 20 mV | 19.8 mV | tt | extracted core |
+| Slow 64-step ramp, wrong codes | 0 | 0 | tt | extracted core |
+| Slow ramp, residue error | at most 6.4 mV | 1.01 mV | tt | extracted core |
+| Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.022 mV | tt | extracted core |
+| Bootstrap devices, largest terminal voltage | at most 1.95 V | 1.941 V | ff | extracted switches (`signoff sim`) |
+| Power, whole stage at 5 MS/s | at most 5.4 mW | not measured on the extracted stage (time-out) | | |
+| Whole stage, wrong codes and residue error at every corner | 0, at most 6.4 mV | not measured on the extracted stage (time-out) | | |
+| Start-up after the supply ramp | at most 10 us | not measured on the extracted stage (time-out) | | |
 | SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model is not built yet | | model |
 | Model against transistors on a ramp | at most 3 mV | not measured: the model is not built yet | | model |
 | Encoder bench, reset test, routing and slack | | not measured: not built yet | | |
 
-The stage also holds its settling (18.6 ns), gain error (0.088%) and residue error (0.52 mV) at ff
-with the supply at 1.7 V. The design-review checks behind these rows (switch tracking error, sampler
-HD3, sampling lag, top-plate error, op-amp gain at the swing ends, comparator decision time, aperture
-error, held against live residue, reference-source impedance) are rows of the same run, all met;
-`doc/design_review.rst` names the row that covers each case.
+The whole-stage conversion rows were last measured on the schematic core: 0 wrong codes, residue
+error 0.35 mV and power 1.14 mW at ss in a `signoff sim` run with the resized bootstraps. Each drawn
+block also passes its own configuration (zero DRC errors, LVS match, one row on the extracted block):
+
+| Configuration | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| `signoff/opamp.toml` | op-amp DC gain, outputs at the swing ends and mid swing | at least 68 dB | 78.1 dB | ff |
+| `signoff/cap_array.toml` | Cs to Cf/2 ratio error, wiring included | at most 0.08% | 0.015% | ff |
+| `signoff/cmfb.toml` | output common-mode error left by the clamp release | at most 20 mV | 1.18 mV | ss |
+| `signoff/switches.toml` | input switch omega R C dR/R at 1 MHz | at most 3e-4 | 1.49e-4 | ss |
+
+Seven crossed corners (`make crossed`) found one case outside the locked corners: the op-amp's gain
+at fs, 1.7 V, 85 C is 65.7 dB at the swing ends, listed on `signoff/pending`.
+`doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
+keeps every failure met on the way with its cause and fix.
+
+Bench times in that run, with every core busy (wall time of one run): gain 10 min, settle 10 min,
+loop 3 min, noise 3 min, thresholds 1 to 2 min, ramp 38 min for six decks in parallel, conversion
+and start-up more than 30 min at about 43% of a core. Each bench's time-out is at least three times
+the CPU time that its runs took there. The clean-clone run was still running after 70 minutes, so
+CI's target of 45 minutes on 8 cores is not met yet.
 
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
 kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
