@@ -183,7 +183,8 @@ is not met, the finding stays on ``signoff/pending``.
        test, the ramp bench fell back on a machine path for the kit, and one deck ran nowhere.
      - major
      - Tests with known answers, both orders and garbled input for every figure. A missing PDK_ROOT
-       stops the bench. The unused bias deck is removed.
+       stops the ramp and reference benches and the device characterisation. The unused bias deck is
+       removed.
      - ``tests/test_post_figures.py``, ``tests/test_post.py``, ``tests/test_measure.py``
    * - 25
      - The tap disturbance at the decision and the output common mode under mismatch had budgets but

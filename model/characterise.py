@@ -28,7 +28,9 @@ class CharacteriseError(Exception):
 
 
 def run_deck(deck, corner, temperature, out_dir):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's model library cannot be found")
     library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.exists():
         raise CharacteriseError(f"kit model library not found: {library}")

@@ -273,3 +273,22 @@ def test_paired_runs_must_pair_up():
         measure.tolerance_shift([], [])
     with pytest.raises(MeasureError, match="do not pair"):
         measure.reference_shift(run, run[::-1])
+
+
+# kit paths come from the environment only
+
+def test_missing_pdk_root_stops_the_benches_and_the_characterisation(monkeypatch, tmp_path):
+    import ramp
+
+    sys.path.insert(0, str(ROOT / "model"))
+    import characterise
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="PDK_ROOT"):
+        ramp.environment()
+    with pytest.raises(characterise.CharacteriseError, match="PDK_ROOT"):
+        characterise.run_deck(ROOT / "model" / "characterise.sp", "tt", 27, tmp_path)
