@@ -70,7 +70,9 @@ The whole run has not been repeated since.
 | Slow 64-step ramp, wrong codes | 0 | 0 | tt | extracted core |
 | Slow ramp, residue error | at most 6.4 mV | 1.01 mV | tt | extracted core |
 | Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.022 mV | tt | extracted core |
-| Bootstrap devices, largest terminal voltage | at most 1.95 V | 1.941 V | ff | extracted switches (`signoff sim`) |
+| Bootstrap devices, largest terminal voltage | at most 1.95 V | 1.941 V | ff | extracted switches |
+| D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.086 mV (residue error 1.33 mV) | tt | extracted core |
+| Settling and gain error at ff, 1.7 V, 85 C | at most 80 ns, 0.4% | 11.4 ns, 0.235% | ff, 1.7 V | extracted core |
 | Power, whole stage at 5 MS/s | at most 5.4 mW | not measured on the extracted stage (time-out) | | |
 | Whole stage, wrong codes and residue error at every corner | 0, at most 6.4 mV | not measured on the extracted stage (time-out) | | |
 | Start-up after the supply ramp | at most 10 us | not measured on the extracted stage (time-out) | | |
@@ -78,7 +80,9 @@ The whole run has not been repeated since.
 | Model against transistors on a ramp | at most 3 mV | not measured: the model is not built yet | | model |
 | Encoder bench, reset test, routing and slack | | not measured: not built yet | | |
 
-The whole-stage conversion rows were last measured on the schematic core: 0 wrong codes, residue
+The whole-stage conversion rows were last measured on the schematic core (the D = +-3
+conversions of the reference row above are the only whole-stage conversions measured on the
+extracted core so far): 0 wrong codes, residue
 error 0.35 mV and power 1.14 mW at ss in a `signoff sim` run with the resized bootstraps. Each drawn
 block also passes its own configuration (zero DRC errors, LVS match, one row on the extracted block):
 
