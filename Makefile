@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chronosettle.toml
 
-.PHONY: all venv budget encoder layout plots ramp crossed test pytest signoff clean
+.PHONY: all venv budget encoder layout pairs plots ramp crossed test pytest signoff clean
 
 all: budget encoder ramp
 
@@ -44,6 +44,10 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_BLOCKS))
 
+# node pairs of the overstress testbench, rewritten from spice/switches.sp and benches/next_stage.sp
+pairs:
+	$(PYTHON) scripts/overstress_pairs.py
+
 # committed picture of the drawn core, from a Python that has the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
@@ -58,15 +62,30 @@ ramp: encoder layout
 pytest: $(VENV)/.done budget encoder
 	$(PY) -m pytest -q tests
 
-# every configuration in signoff/, the whole stage first; each block's own run judges its layout
-CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/; each block's own run judges its layout
+# The block runs go alongside the whole stage's, whose last long decks leave cores idle, and their
+# logs are printed once all have ended so that no two verdict lines mix.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: budget encoder layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # crossed corners, outside CI: each block's shortest bench at the crossings of the ranges
 CROSSED := ss_cold_lowrc ss_hot_low ss_cold_high ff_hot_low_highrc ff_cold_high sf_cold fs_hot
-CROSSED_BENCHES := opamp_gain cap_ratio cmfb_block switch_r comparator thresholds settle
+CROSSED_BENCHES := opamp_gain cap_ratio cmfb_block switch_r comparator thresholds settle overstress
 
 crossed: budget encoder layout
 	mkdir -p build/crossed

@@ -17,6 +17,9 @@ xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* About 35 fF on the stack node. While b is high it floats at vdd once a
+* rises, and a's edge lifts it past vdd through xpa's gate-drain overlap.
+xk vss mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends next_stage_nor2
 
 .subckt next_stage_tgate a b en enb vdd vss wn=1 wp=2
@@ -84,18 +87,24 @@ xc3 n2 n3 vdd vss next_stage_inv wn=1 wp=2
 * and can be read from 193.3 to 194 ns. Opening them at once would let the
 * bottom-switch charge move the floating plates and spoil the reading through
 * the top-plate parasitic.
-xd1 n2 d1 vdd vss next_stage_inv l=0.7
-xd2 d1 d2 vdd vss next_stage_inv l=0.7
-xd3 d2 d3 vdd vss next_stage_inv l=0.7
-xd4 d3 d4 vdd vss next_stage_inv l=0.7
-xb1 d4 bb vdd vss next_stage_inv
+* The delays are min-length inverters into a poly resistor and a MOS
+* capacitor. Long-channel inverters kick their outputs past vdd through their
+* gate-drain capacitance, and a skewed inverter alone spreads the delay about
+* two to one over the corners, wider than the 1 to 1.5 ns window.
+xd1 n2 d1 vdd vss next_stage_inv
+* about 34 kohm into 50 fF
+xd1r d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=29
+xd1c vss d2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd2 d2 d3 vdd vss next_stage_inv
+xb1 d3 bb vdd vss next_stage_inv
 xb2 bb bt vdd vss next_stage_inv wn=1 wp=2
 
 * DAC connects about 2 ns after the bottom plates open
-xl1 bt l1 vdd vss next_stage_inv l=1
-xl2 l1 l2 vdd vss next_stage_inv l=1
-xl3 l2 l3 vdd vss next_stage_inv l=1
-xl4 l3 late vdd vss next_stage_inv l=1
+xl1 bt l1 vdd vss next_stage_inv
+* about 33 kohm into 100 fF
+xl1r l1 l2 vss sky130_fd_pr__res_high_po_0p35 l=28
+xl1c vss l2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xl2 l2 late vdd vss next_stage_inv
 
 * DAC levels while phi2e is low
 xen n2 late en vdd vss next_stage_nor2
@@ -105,6 +114,17 @@ xgpp en dsel gpp vdd vss next_stage_nand2
 xgpn enb dsel gpn vdd vss next_stage_nor2
 xgnn enb dselb gnn vdd vss next_stage_nor2
 xgnp en dselb gnp vdd vss next_stage_nand2
+
+* Kick loads of about 8 fF on the small nodes that a fast edge drives. The
+* select edge from the bench pulls dselb below ground and lifts gpn and gnn
+* past vdd, the rising n2 lifts en past vdd, and the falling en pulls late
+* below ground. A PMOS to vdd loads a
+* node that is kicked while low, an NMOS to vss one kicked while high.
+xkds vdd dselb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xklate vdd late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkgpn vss gpn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkgnn vss gnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xken vss en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * DAC switches, a few kohm is plenty for the 100 ns hold
 xmpp botp gpp vrefp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpn botp gpn vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -78,9 +78,40 @@ Bootstrap devices past 1.95 V
 Clock lines coupling past 1.95 V
   The first switches layout reached 1.98 V at ff through long parallel clock tracks and pins that
   coupled into each other. Shields between the tracks, reordered tracks, output columns set off
-  from the inputs and 8 fF on seven small clock-stage outputs brought them back under 1.95 V,
-  except for the node between the series PMOS of the n-side DAC NOR gates (1.963 V at ff, listed
-  on signoff/pending). Swapping the NOR inputs only moved the peak to the output.
+  from the inputs and 8 fF on seven small clock-stage outputs brought them back under 1.95 V.
+
+Overstress deck with the selects floating
+  The overstress deck never included the select sources, so sel1 to sel6 floated at 0.4 to 0.6 V
+  and only the n-side DAC NOR gates ever switched. It drives the selects now and checks |Vgs|,
+  |Vgd| and |Vds| of every device of the switches and of the next-stage load, not only the
+  bootstraps.
+
+DAC gate stack nodes past the rails
+  The series node of each DAC NOR and NAND floats while its output-side device is off, and the
+  edge on the other input couples into it through that device's gate-drain overlap. ph2b lifted
+  the NOR node 65 mV above vdd, and a falling select pulled the NAND node 140 mV below ground,
+  which put 2.04 V across a device at ff. Swapping the inputs only moves the kick elsewhere. Each
+  NOR stack node now carries a 10 fF NMOS to vss and each NAND stack node an 18 fF PMOS to vdd,
+  drawn beside the gate. With 13 fF the NAND node still went 42 mV below ground (1.947 V).
+
+Select inverter overshoot
+  A rising select coupled through the minimum select inverter's gate-drain overlap into selb, which
+  carries only two gate inputs, and lifted it 50 mV above vdd (1.95004 V at ff). Each selb has an
+  8 fF NMOS load now. The worst pair of the switches and load is 1.944 V at ff.
+
+Stale pair list in the overstress deck
+  The list of node pairs was first written by hand-run code before the stack-node loads existed,
+  so 27 pairs went unchecked. scripts/overstress_pairs.py now writes it from the schematics (``make
+  pairs``), and a test fails when the deck differs from the script's output.
+
+Next-stage delay inverters at 2.25 V
+  The bottom-plate and DAC delays of the bench's next-stage load were chains of long-channel
+  inverters. Their gate-drain capacitance carried each fast input edge onto outputs with almost
+  no other load, and a device saw 2.25 V at ff. Each delay is now a minimum-length inverter
+  driving a high-resistance poly resistor into a MOS capacitor, then a minimum-length inverter.
+  A skewed inverter into a MOS capacitor alone spread the delay about two to one over the
+  corners, wider than the 1 to 1.5 ns window, while the poly RC spreads about 1.4 to one. Small
+  nodes driven by fast edges (dselb, en, late, gpn, gnn and the NOR stack nodes) carry MOS loads.
 
 Generated devices off their origin
   With one gate pad, the kit's generator centres the cell rather than the device, which then sits
@@ -179,7 +210,54 @@ Thresholds moving with the input common mode
   2 mV per mV at the outer comparators and by 1 mV per mV at the inner ones (tt, no mismatch). The
   four input devices share one tail, so the balance point depends on the difference between the
   input and ladder common modes, and the devices sit near threshold while the decision is made.
-  A 4 um tail and 0.15 um input devices changed nothing (first attempt).
+  A 4 um tail and 0.15 um input devices changed nothing. The comparator now samples the two taps
+  on 62.8 fF capacitors while clk is low and puts the inputs on their bottom plates after it
+  rises, so the StrongARM's gates see the input minus the threshold on both sides and the common
+  mode drops out. The thresholds now move by less than 0.5 mV between 0.80 and 0.90 V (tt, no
+  mismatch), and the worst error over 20 samples is 48.3 mV (ss, 0.90 V).
+
+Comparator latch stack below ground
+  With q high and setb falling, the node between the series devices of the output NAND floated at
+  ground and the gate edge pushed it to -0.25 V, 2.16 V below q at ff. Swapping the series order
+  only moved it to the other transition. 18 fF of MIM on each stack node holds it above -0.05 V.
+
+ref_on below ground
+  The sense gate's 8 um PMOS took ref_on as its input, and its drain overlap pulled ref_on 0.22 V
+  below ground when sense fell (2.09 V at ff). The sense gate now has its own inverter from ref_onb,
+  which also keeps the input switches open until the PMOS tap switches are off.
+
+Comparator bootstrap control below ground
+  While the top plate charges the switch gate, the floating bottom plate and the control node dip
+  up to 0.16 V below ground, which put 2.03 V across the control pull-up at ff. A PMOS cascode with
+  its gate at vss sits in series with the pull-up now. The comparator still reaches 2.008 V at ff
+  (bootstrap gate pull-down node, latch outputs), listed on signoff/pending.
+
+Tail below ground when fire fell
+  A fast fire fall pushed the tail and the input-pair drains 0.15 V below ground at ff. Only the
+  rising edge is timed, so the fire pull-down is 0.42 um now.
+
+Outer thresholds moved by a kick load
+  8 fF on the bootstrap cascode source, added against its overshoot, was charged from the rising
+  switch gate and moved the outer thresholds outward by 1.4 mV at ss, so the outer comparators no
+  longer decided a 1 mV overdrive. It was taken out again.
+
+Reference phase too short in the comparator bench
+  At ss both tap switches are weak on the 0.8 and 0.9 V taps (11 to 18 ns), and a 30 ns low phase
+  left the plates 1.7 mV off. The bench starts from the operating point, which is a settled
+  reference phase, and makes one decision.
+
+Shared input against separate inputs in the threshold search
+  The thresholds deck bisects the six comparators at once, each on its own 50 Ohm input pair, in
+  ten transients instead of sixty. On a shared input the switches close only 0.4 ns before the
+  hold and the input has not quite settled, which puts the outer thresholds 0.6 to 1.6 mV further
+  from zero than the separate inputs do (two samples, tt and ss). The conversion and ramp benches
+  keep the shared input.
+
+Whole-stage decks 1.7 times slower with the sampling comparator
+  Its phase generator and bootstraps bring each comparator from 29 to about 110 devices, and the
+  conversion deck at tt went from 14 to 25 minutes. KLU in place of Sparse takes about 30% off the
+  whole stage's transient (same time points and iterations). Sharing one phase generator among the
+  six comparators would remove about 270 devices and is not done yet.
 
 Bisection printing its own range edge
   The threshold search ran over +-80 mV, and a threshold outside that range came out as 79.8 mV.
@@ -249,6 +327,13 @@ Layout fault that crashed the script
   GDS and LVS passed. A crash is no catch. The planted slip now moves two Cf half units to the Cs 6
   segment, which builds and fails LVS.
 
+Gain error up by 0.13% on extraction
+  The op-amp's inp and outp trunks (and inn and outn) ran 8 um apart on metal3 for about 23 um and
+  coupled 0.22 fF per side. The input is the summing node and the output the residue, so the
+  coupling adds to Cf (about 126 fF) and lowers the closed-loop gain by about 0.16%. A vss metal3
+  shield between each input trunk and its own side's output trunk removes it from the extraction.
+  The switches add no coupling from the residue or the flip-around plates to the summing nodes.
+
 Crossed corners
 ---------------
 
@@ -261,6 +346,21 @@ Op-amp gain at fs, 1.7 V, 85 C
   sources and cascodes about 0.45 V for both their saturation voltages with the output at 1.25 V.
   A longer vcn diode (L = 3 and 4 um) for a higher vboostn changed nothing. No locked corner covers
   the case, and it stays listed on signoff/pending.
+
+Device voltages at 1.9 V and -20 C
+  The overstress deck (added to the crossed runs with the extracted switches) printed 1.958 V at
+  ff and 1.976 V at ss with the supply at 1.9 V and -20 C. With 1.9 V on the rails, any edge that
+  couples a node 50 mV past a rail exceeds the models' range, and at these crossings the clock
+  buffers (xck1, xck2, xbd1), the DAC gate stacks and the load's first delay inverter all do. The
+  locked corners hold (1.944 V at ff), and the case is listed on signoff/pending.
+
+Comparator decision at ss with low passives and at fs, 85 C
+  The comparator and thresholds benches ran at the seven crossings. The thresholds hold within
+  1.4 mV (no mismatch) and the decision takes 1.09 to 1.82 ns where it is measured, but at ss
+  with low passives (-20 C, 1.7 V) and at fs, 85 C, 1.7 V the outer comparators carry 1.4 mV of
+  systematic outward offset, more than the bench's 1 mV overdrive, so those comparators decide the
+  wrong way and the bench prints no decision time. At the locked ss corner the offset is 0.8 mV.
+  The case is listed on signoff/pending.
 
 Budget model
 ------------

@@ -3,9 +3,10 @@ Design review
 
 The plan was read by reviewers who had no part in it and who worked concrete cases by hand. Each
 finding below was fixed in the plan before design started, and each names the run or test that now
-covers it. A second reading of the plan added findings 14 to 16, and a review of the first cut's
-netlists and waveforms added findings 17 to 26. Where the covering run is not built yet, or the row
-is not met, the finding stays on ``signoff/pending``.
+covers it. A second reading of the plan added findings 14 to 16, a review of the first cut's
+netlists and waveforms added findings 17 to 28, and the change of comparator added finding 29.
+Where the covering run is not built yet, or the row is not met, the finding stays on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +152,10 @@ is not met, the finding stays on ``signoff/pending``.
        an input 50 mV off vcm moves them by about 100 mV. The threshold search also printed the edge
        of its +-80 mV range as a figure.
      - major
-     - Not fixed yet. A wider tail and shorter input devices changed nothing, and the row stays on
-       ``signoff/pending``. The search covers +-160 mV and prints no figure when it ends at its edge.
-     - ``threshold_error_input_cm`` (20 samples at 0.80 and 0.90 V) and
+     - A wider tail and shorter input devices changed nothing. The comparator samples the taps on
+       two capacitors and puts the inputs on their bottom plates, so the common mode drops out (see
+       29). The search covers +-160 mV and prints no figure when it ends at its edge.
+     - ``threshold_error_input_cm`` (20 samples at 0.80 and 0.90 V, every corner) and
        ``tests/test_thresholds_bench.py``
    * - 20
      - The settle deck and finding 7 describe a 1.3 V step, but the residue sees 0.86 to 0.87 V, so
@@ -197,3 +199,31 @@ is not met, the finding stays on ``signoff/pending``.
      - minor
      - The load has its own supply.
      - ``power`` (``conversion``)
+   * - 27
+     - The overstress deck left the selects floating, so only the n-side DAC NOR gates switched. With
+       the selects driven, the DAC NAND stack nodes went 140 mV below ground (2.04 V across a device
+       at ff), and the select inverters, NOR stack nodes and the next-stage load's long-channel delay
+       inverters (2.25 V) also passed 1.95 V.
+     - major
+     - MOS loads on the DAC gate stack nodes and on each selb, poly RC delays in the next-stage load,
+       and a deck that checks every device of the switches and the load from a generated pair list.
+     - ``bootstrap_overstress`` (every corner) and ``tests/test_overstress_pairs.py``
+   * - 28
+     - The closed-loop gain error rose from 0.026% to 0.15% at tt on extraction. The op-amp's input
+       and output trunks on each side coupled 0.22 fF, which adds to Cf.
+     - minor
+     - A vss shield between each input trunk and its own side's output trunk.
+     - ``gain_error`` on the extracted core
+   * - 29
+     - The sampling comparator that replaces the four-input StrongARM was reviewed as a change of
+       architecture. Cases worked: the inputs are held about 0.85 ns after the comparator clock, so
+       the aperture grows; the phase sequence adds to the decision; the input switches close 0.4 ns
+       before the hold on a shared 50 Ohm input; its bootstraps and latch swing past the rails; each
+       comparator grows from 29 to about 110 devices.
+     - major
+     - Aperture error 5.1 mV at tt against 13 mV, decision 1.95 ns at ss against 2 ns, tap
+       disturbance under 1.1 mV. The shared input moves the outer thresholds by up to 1.6 mV, within
+       the margin of the threshold row. The whole-stage decks run KLU. The comparator still reaches
+       2.008 V at ff and stays listed.
+     - ``aperture_error``, ``comparator_decision``, ``ladder_kickback``, ``comparator_overstress``
+       (every corner)

@@ -267,6 +267,18 @@ set TRUNKS [lmap t $TRUNKS {
 }]
 
 route_trunks
+
+# A vss shield between each input trunk and the output trunk of its side, tied to the row D rail.
+# Unshielded, the two trunks couple about 0.2 fF, which adds to Cf at the summing node.
+foreach s {-1 1} {
+    set x [expr {$s * 16.0}]
+    set y1 [expr {$yD + 8.1}]
+    set y2 [expr {$yB + 1.0}]
+    via_stack m1 m3 $x $y1
+    wire m3 $x $y1 $x $y2 0.5
+    lappend ROUTE_M3 [list vss $x $y1 $y2 0.5]
+}
+
 route_check
 crossing_check {outp outn} {inp inn}
 

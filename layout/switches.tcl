@@ -336,9 +336,9 @@ proc nmos_at {name x yb yt w {l 0.15}} {
     lassign [row_levels $yb $yt] d
     mos $name n $w $x [expr {$yb + $d * (0.6 + $w / 2.0)}] [expr {$d > 0 ? "top" : "bottom"}] $l
 }
-proc pmos_at {name x yb yt w} {
+proc pmos_at {name x yb yt w {l 0.15}} {
     lassign [row_levels $yb $yt] d
-    mos $name p $w $x [expr {$yt - $d * (0.6 + $w / 2.0)}] [expr {$d > 0 ? "bottom" : "top"}]
+    mos $name p $w $x [expr {$yt - $d * (0.6 + $w / 2.0)}] [expr {$d > 0 ? "bottom" : "top"}] $l
 }
 
 # strip x of a device on the row's left (s = 1) or right side
@@ -514,15 +514,52 @@ foreach side {p n} {
         set up [expr {$side eq "p" ? "gpp$k" : "gnp$k"}]
         set dn [expr {$side eq "p" ? "gpn$k" : "gnn$k"}]
 
-        set pins [nand2 xg${up} [expr {$x - $s * 2.22}] $s $yb1 $yt1 ph2 $sel $up]
+        set x0 [expr {$x - $s * 2.22}]
+        set pins [nand2 xg${up} $x0 $s $yb1 $yt1 ph2 $sel $up]
         foreach pin [lrange $pins 0 1] {land c12 {*}$pin}
         lassign [lindex $pins 2] net px pyy
         column m3 $net $px $pyy [lindex $GATEWIRE($net) 1]
 
-        set pins [nor2 xg${dn} [expr {$x - $s * 1.32}] $s $yb2 $yt2 ph2b $sel $dn]
+        # stack-node load, a PMOS beside the vss-side end
+        set mid mid$up
+        set xm [expr {$x0 - $s * 0.525}]
+        set xc [expr {$x0 - $s * 2.68}]
+        set yn [dy xg${up}na]
+        set xa [far xg${up}nb $s]
+        set xb [near xg${up}na $s]
+        paint_rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$yn - 0.16}] [expr {max($xa, $xb) + 0.115}] [expr {$yn + 0.16}]
+        drop m1 m2 $mid $xm $yn
+        track m2 $mid $yn $xm $xc
+        pmos_at xg${up}c $xc $yb1 $yt1 2.2 1
+        to_rail xg${up}c left $yt1
+        to_rail xg${up}c right $yt1
+        set ypad [py xg${up}c bottom]
+        column m2 $mid $xc $yn $ypad
+        drop m1 m2 $mid $xc $ypad
+        paint_rect nwell [expr {$xc - 1.3}] [expr {$yb1 + 2.44}] [expr {$xc + 1.3}] [expr {$yt1 + 0.45}]
+
+        set x0 [expr {$x - $s * 1.32}]
+        set pins [nor2 xg${dn} $x0 $s $yb2 $yt2 ph2b $sel $dn]
         foreach pin [lrange $pins 0 1] {land c2 {*}$pin}
         lassign [lindex $pins 2] net px pyy
         column m3 $net $px $pyy [lindex $GATEWIRE($net) 1]
+
+        # stack-node load, on the vdd-side end away from the output
+        set mid mid$dn
+        set xm [expr {$x0 - $s * 0.525}]
+        set xc [expr {$x0 - $s * 2.6}]
+        set yp [dy xg${dn}pb]
+        set xa [far xg${dn}pa $s]
+        set xb [near xg${dn}pb $s]
+        paint_rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$yp - 0.16}] [expr {max($xa, $xb) + 0.115}] [expr {$yp + 0.16}]
+        drop m1 m2 $mid $xm $yp
+        track m2 $mid $yp $xm $xc
+        nmos_at xg${dn}c $xc $yb2 $yt2 1.4 0.8
+        to_rail xg${dn}c left $yb2
+        to_rail xg${dn}c right $yb2
+        set ypad [py xg${dn}c top]
+        column m2 $mid $xc $yp $ypad
+        drop m1 m2 $mid $xc $ypad
     }
 }
 
@@ -539,13 +576,25 @@ foreach k {1 2 3 4 5 6} x {-31.8 -30.9 -30.0 -29.1 -28.2 -9.5} {
 column m3 ph2 -7.5 $TRACK_Y(c12,ph2) $TRACK_Y(c2,ph2)
 land c12 ph2 -7.5 $TRACK_Y(c12,ph2)
 land c2 ph2 -7.5 $TRACK_Y(c2,ph2)
-draw_tracks c12
-foreach k {1 2 3 4 5 6} {port_label sel$k m2 -36.4 $TRACK_Y(c12,sel$k)}
 
 # select inverters at the n-side end of row L2, both pins down into channel C2
 foreach k {1 2 3 4 5 6} x0 {37.0 38.7 40.4 42.1 43.8 45.5} {
     foreach pin [inv xsel$k $x0 1 $yb2 $yt2 sel$k selb$k] {land c2 {*}$pin}
 }
+
+# selb kick loads in the free n-side end of row L1, each pad straight down into channel C12
+tap_strip ptap 35.3 47.8 $yb1
+foreach k {1 2 3 4 5 6} x0 {38.75 40.45 42.15 43.85 45.55 47.25} {
+    nmos_at xselc$k $x0 $yb1 $yt1 1.2 0.8
+    to_rail xselc$k left $yb1
+    to_rail xselc$k right $yb1
+    set ypad [py xselc$k top]
+    drop m1 m3 selb$k $x0 $ypad
+    land c12 selb$k $x0 $ypad
+}
+
+draw_tracks c12
+foreach k {1 2 3 4 5 6} {port_label sel$k m2 -36.4 $TRACK_Y(c12,sel$k)}
 
 # MOS capacitor on a logic row: gate on the net, both strips to vss
 proc mcap {name x0 yb yt net w l} {

@@ -1,37 +1,202 @@
-* StrongARM comparator with a threshold pair and a NAND set-reset latch
+* Switched-capacitor StrongARM comparator with bootstrapped input switches and a NAND latch
+
+* Bootstrapped gate for one input switch
+* The gate rises to vin plus about 0.85 vdd, so the switch keeps the same
+* on-resistance over the whole input range, and its turn-on charge is nearly
+* the same on both sides. The bottom plate is grounded only after the gate has
+* come down, so the top plate never sits above vdd with the gate low.
+.subckt comparator_boot vdd vss on onb bottom_off vin gate
+Xcb captop capbot sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+* estimated bottom-plate parasitic, 0.06 fF/um^2 of plate
+Cbot capbot vss 1.8f
+Cwg gate vss 2f
+
+* Charge phase, near minimum because the cap has the whole reference phase
+Mchg captop gate vdd captop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mbot capbot bottom_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mctlp pullup on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+* The bottom plate, and control with it, dips up to 0.16 V below ground while
+* the top plate charges the gate. The cascode keeps that off the pull-up.
+Mctlc control vss pullup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Turn-on
+* control follows the bottom plate through both devices, so the top-plate
+* switch sees about 0.85 vdd whatever the input. The 1 x 1 um gate couples
+* control to the bottom plate while it rises.
+Mctln control on capbot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}
+Mctlq control onb capbot vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mcc capbot control capbot vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* 2 um brings the gate up within about 0.2 ns at ss
+Mtg gate control captop captop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mbv capbot gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* Gate pull-down
+* The gate reaches vin + 0.85 vdd, so a cascode with its gate at vdd takes most
+* of it. The 0.5 um pull-down stays weak against the 2 um cascode, which keeps
+* the cascode below 1.95 V while the gate comes down.
+Mgc gate vdd pulldown vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mgo pulldown onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mgh pulldown onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+.ends comparator_boot
+
 
 .subckt comparator vdd vss clk inp inn refp refn q
 
-* Tail
-* Kept weak on purpose. A slower collapse spreads the input pairs' gate charge
-* over a longer time, which cuts the kick through the input source resistance
-* of the bench. That kick alone moved the outer thresholds by about 20 mV with
-* a 4 um tail and by 10 mV with this one, which still decides a 1 mV overdrive
-* within 1.6 ns at ss.
-Mtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Clock phases
+* While clk is low the bottom plates sit on the ladder taps and the top plates
+* on the reset level. When clk rises the top plates are released first, then
+* the taps, and then the bootstrapped switches put the inputs on the bottom
+* plates. The top plates then carry the input minus the threshold, and both
+* sides sit at the same level at the threshold whatever the common mode.
+Mc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+Mc2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mc2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+Mc3n clkd2b clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mc3p clkd2b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mc4n clkd3 clkd2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mc4p clkd3 clkd2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
 
-* Input pairs
-* The left side sums inp and refn and the right side inn and refp, so the two
-* sides carry equal current exactly when inp - inn equals refp - refn.
-* 4 x 0.5 um keeps each Vth sigma near 2.8 mV (Pelgrom), 6 to 8 mV at the input.
-M1 left inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-M2 left refn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-M3 right inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-M4 right refp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* Top-plate reset, off first when clk rises and on last after it falls
+Mrsna reset_on clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mrsnb reset_on clkd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mrspa reset_stack clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mrspb reset_on clkd3 reset_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Reference phase, off after the reset and on again only once sense is low
+Mrfna ref_on clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mrfnb ref_on sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mrfpa ref_stack clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+Mrfpb ref_on sense ref_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+Mrfbn ref_onb ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mrfbp ref_onb ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+
+* Reference phase again, for the sense gate
+* The wide sense gate hangs on its own driver. On ref_on its drain overlap
+* pulled ref_on 0.22 V below ground when sense fell. Taking it from ref_onb
+* also keeps the input switches open until the PMOS tap switches are off.
+Mrln ref_late ref_onb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mrlp ref_late ref_onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* Sense phase, 2/8 um so the bootstraps start within 0.1 ns of ref_late
+Msnna sense clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Msnnb sense ref_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Msnpa sense_stack clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+Msnpb sense ref_late sense_stack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+Msnbn senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Msnbp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+
+* Bootstrap bottom plates, released with sense and grounded two delays after it falls
+Ml1n late1 sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Ml1p late1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Xcl1 late1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Ml2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Ml2p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Xcl2 late2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Mbona bottom_off sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mbonb bottom_off late2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mbopa bottom_stack sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+Mbopb bottom_off late2 bottom_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+
+* Hold delay
+* Two stages whose 2 um pull-downs discharge about 75 fF of MIM each. Wide
+* devices track the bootstrapped switches over the corners better than
+* minimum ones, and the hold must come after the top plates have settled
+* (0.65 ns after clk at ff, 0.9 ns at ss).
+Mh1n hold1 sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mh1p hold1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Mh2n hold1b hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mh2p hold1b hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+Mh3n hold2 hold1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mh3p hold2 hold1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* hold drives the two 2 um dummies and the track driver
+Mh4n hold hold2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mh4p hold hold2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* track drives the two 4 um hold switches and the fire driver
+Mh5n track hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mh5p track hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* fire drives the tail, the four reset devices and the two kick capacitors
+* Only the rising edge is timed. Fire falls slowly through 0.42 um, so the tail
+* and the reset devices hand over gently. A fast fall pushed the tail and the
+* input pair drains 0.15 V below ground at ff.
+Mf1n fire track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mf1p fire track vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* Input switches
+* 2 um bootstrapped, about 0.3 kOhm, so the bottom plates settle in tens of ps
+Msip bottomp boostp inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Msin bottomn boostn inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Xbootp vdd vss sense senseb bottom_off inp boostp comparator_boot
+Xbootn vdd vss sense senseb bottom_off inn boostn comparator_boot
+
+* Reference switches
+* 1/4 um keeps the worst tap (0.9 V at ss, where both devices are weak) within
+* 0.1 mV after the 93 ns reference phase. Larger ones inject more charge that
+* the input switches then have to remove.
+Msrp bottomp ref_on refp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mprp bottomp ref_onb refp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Msrn bottomn ref_on refn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mprn bottomn ref_onb refn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* Sampling capacitors, 62.8 fF, bottom plate on the switches
+Xcp topp bottomp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+Xcn topn bottomn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+Cbp bottomp vss 1.8f
+Cbn bottomn vss 1.8f
+
+* Top-plate reset
+Mzp topp reset_on level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mzn topn reset_on level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* Reset level
+* About 1 uA into a diode, one NMOS threshold and a little (0.65 to 0.72 V
+* over the corners), which keeps the hold switches well on. Its exact value does
+* not matter because both top plates share it.
+Mlp level vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Mln level level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Xcl level vss sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
+
+* Gate hold
+* The latch gates are cut from the top plates before the latch fires, so its
+* kickback lands on two floating nodes of the same impedance instead of
+* returning through the input switches, whose on-resistance differs with the
+* input level. The half-size dummies on the top plates take back most of the
+* switches' channel charge.
+Mgp gatep track topp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Mgn gaten track topn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Mdp topp hold topp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Mdn topn hold topn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* Gate boost
+* 13 fF from fire lifts both floating gates by about 0.4 V when the latch
+* fires. Without it the falling tail pulls them below threshold.
+Xkp gatep fire sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+Xkn gaten fire sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* Tail
+Mtail tail fire vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* Input pair
+* 6 x 0.3 um, about 3.5 mV Vth sigma each (Pelgrom), and the gates match the
+* kick capacitors
+M1 left gatep tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+M2 right gaten tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
 
 * Cross-coupled latch
-* l=0.3 for matching, the input pairs' gain divides what is left
-M5 outl outr left vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-M6 outr outl right vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-M7 outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-M8 outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Minimum length for regeneration speed; the input pair's gain divides their offset
+M5 outl outr left vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+M6 outr outl right vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+M7 outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+M8 outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* Reset to vdd while clk is low
-* Small, they have the whole of phi1 to restore the nodes
-M9 outl clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-M10 outr clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-M11 left clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-M12 right clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Reset to vdd while fire is low
+* Small, they have the whole reference phase to restore the nodes
+M9 outl fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+M10 outr fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+M11 left fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+M12 right fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * Output buffers
 * Two inverters on each side give outl and outr the same load whatever the
@@ -48,6 +213,9 @@ M20 resetb outrb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad={0.5*0.29} as={
 * NAND latch
 * setb low sets q, resetb low clears it, both high during reset holds it.
 * 1 um devices drive the encoder input and its wire.
+* With q high and setb falling, the node inside the stack floats at ground, and
+* the gate edge pushed it to -0.25 V, 2.15 V below q at ff. 18 fF of MIM on
+* each stack node holds it above -0.05 V.
 M21 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M22 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M23 q qb setn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -56,6 +224,8 @@ M25 qb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29}
 M26 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M27 qb q resetn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M28 resetn resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Xcs setn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcr resetn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Estimated wire load
 Cw1 tail vss 1f
@@ -69,5 +239,14 @@ Cw8 outlb vss 1f
 Cw9 outrb vss 1f
 Cw10 setb vss 1f
 Cw11 resetb vss 1f
+Cw12 topp vss 1f
+Cw13 topn vss 1f
+Cw14 gatep vss 1f
+Cw15 gaten vss 1f
+Cw16 bottomp vss 3f
+Cw17 bottomn vss 3f
+Cw18 sense vss 2f
+Cw19 ref_on vss 2f
+Cw20 fire vss 2f
 
 .ends comparator

@@ -28,15 +28,40 @@ xn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 xp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends switches_tgate
 
+* DAC gate NOR. The stack node floats at vdd while b is high and a rises,
+* and a's edge lifts it past vdd through xpa's gate-drain overlap, so it
+* carries a MOS load of about 10 fF.
+.subckt switches_dac_nor2 a b out vdd vss wn=0.42 wp=1.68
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmid vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+.ends switches_dac_nor2
+
+* DAC gate NAND. The stack node floats at ground while b is low, and b's
+* falling edge pulls it below ground through xnb's gate-drain overlap, so it
+* carries a MOS load of about 18 fF to vdd.
+.subckt switches_dac_nand2 a b out vdd vss wn=0.84 wp=0.84
+xna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmid vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+.ends switches_dac_nand2
+
 * One capacitor DAC bit, both sides. The positive bottom plate goes to vrefp
 * and the negative one to vrefn when sel is high, the other way round when low.
 .subckt switches_dac vdd vss ph2 ph2b sel vrefp vrefn bp bn
 * minimum-size select inverter, the select is static during phase 2
 xsel sel selb vdd vss switches_inv wn=0.42 wp=0.84
-xgpp ph2 sel gpp vdd vss switches_nand2
-xgpn ph2b sel gpn vdd vss switches_nor2
-xgnn ph2b selb gnn vdd vss switches_nor2
-xgnp ph2 selb gnp vdd vss switches_nand2
+* About 8 fF on selb. The select's rising edge otherwise lifts selb about
+* 50 mV above vdd through the inverter's gate-drain overlap at ff.
+xselc vss selb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xgpp ph2 sel gpp vdd vss switches_dac_nand2
+xgpn ph2b sel gpn vdd vss switches_dac_nor2
+xgnn ph2b selb gnn vdd vss switches_dac_nor2
+xgnp ph2 selb gnp vdd vss switches_dac_nand2
 
 * PMOS to vrefp, NMOS to vrefn. The PMOS is wide because its body sits at
 * vdd: at ss, 1.7 V and -20 C it gives about 2 kohm, the NMOS about 1 kohm.

@@ -38,7 +38,7 @@ simulated from their schematics.
 | cmfb | `spice/cmfb.sp` | switched-capacitor CMFB on the residue nodes | `layout/cmfb.tcl`, 748 um2 |
 | bias | `spice/bias.sp` | constant-gm core on `res_high_po` with start-up, cascode and booster levels, CMFB replica | no |
 | ladder | `spice/ladder.sp` | 16 x 1 kOhm `res_high_po` between vrefp and vrefn | no |
-| comparator | `spice/comparator.sp` | StrongARM with signal and threshold pairs and a NAND latch | no |
+| comparator | `spice/comparator.sp` | StrongARM behind two 62.8 fF sampling capacitors (ladder taps while clk is low, inputs through bootstrapped switches after it rises), own phase generator, NAND latch | no |
 | encoder | `rtl/encoder.sv` | bubble correction, ones count, code register | no |
 
 ![Drawn capacitor array (left) and op-amp (right)](doc/plots/core_layout.png)
@@ -93,8 +93,11 @@ block also passes its own configuration (zero DRC errors, LVS match, one row on 
 | `signoff/cmfb.toml` | output common-mode error left by the clamp release | at most 20 mV | 1.18 mV | ss |
 | `signoff/switches.toml` | input switch omega R C dR/R at 1 MHz | at most 3e-4 | 1.49e-4 | ss |
 
-Seven crossed corners (`make crossed`) found one case outside the locked corners: the op-amp's gain
-at fs, 1.7 V, 85 C is 65.7 dB at the swing ends, listed on `signoff/pending`.
+Seven crossed corners (`make crossed`) found three cases outside the locked corners, each listed on
+`signoff/pending`: the op-amp's gain at fs, 1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and
+-20 C the switches' clock buffers and DAC gates reach 1.958 V (ff) and 1.976 V (ss); and at ss with
+low passives and at fs, 85 C the outer comparators' 1.4 mV systematic offset exceeds the decision
+bench's 1 mV overdrive.
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
