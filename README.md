@@ -46,45 +46,42 @@ simulated from their schematics.
 ## Results
 
 The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
-(capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. Most
-figures below come from one clean-clone run of `.ci/run` at commit be16118 on 8 cores, at tt
-(1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C); that run writes the full table to
-`build/signoff/chronosettle/spec/table.md`. That run did not finish every row: its conversion and
-start-up decks hit their 30-minute time-outs with every core busy, and its loop and noise benches
-lost the flip-around gate drive on the extracted switches (27 degrees at ss). Both are mended, and
-the loop and noise figures below come from `signoff sim` runs of those two benches after the fix.
-The whole run has not been repeated since.
+(capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. The
+figures below come from one clean-clone run of `.ci/run` at commit 6376e75 on 8 cores, at tt
+(1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C), with the mismatch samples at tt; that run
+writes the full table to `build/signoff/chronosettle/spec/table.md`.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Residue settling to 0.1% of full scale, worst step (0.81 V at the residue) | at most 80 ns | 42.3 ns (budget model 27.2 ns) | ss | extracted core |
-| Settling, stretch | at most 60 ns | 42.3 ns | ss | extracted core |
-| Closed-loop gain error, worst of code chord and DAC step | at most 0.4% | 0.231% | ff | extracted core |
-| Gain error over 10 mismatch samples | at most 0.4% | 0.246% | tt | extracted core |
-| Differential loop phase margin | at least 60 deg | 85.1 deg | ff | extracted core |
+| Residue settling to 0.1% of full scale, worst step (0.81 V at the residue) | at most 80 ns | 44.5 ns (budget model 27.2 ns) | ss | extracted core |
+| Settling, stretch | at most 60 ns | 44.5 ns | ss | extracted core |
+| Closed-loop gain error, worst of code chord and DAC step | at most 0.4% | 0.138% | ff | extracted core |
+| Gain error over 10 mismatch samples | at most 0.4% | 0.149% | tt | extracted core |
+| Differential loop phase margin | at least 60 deg | 85.0 deg | ff | extracted core |
 | Common-mode (CMFB) loop phase margin | at least 60 deg | 79.6 deg | tt | extracted core |
 | Input-referred noise at 85 C (estimate from .noise) | at most 250 uVrms | 178 uVrms | ff | extracted core |
-| Comparator threshold error over 20 mismatch samples | at most 60 mV | 28.9 mV | tt | schematic |
-| Threshold error, input common mode at 0.80 and 0.90 V | at most 60 mV | 121.4 mV, unmet | tt | schematic |
-| Output common mode over 10 mismatch samples | at most 20 mV | 19.8 mV | tt | extracted core |
+| Comparator threshold error over 20 mismatch samples | at most 60 mV | 38.0 mV | tt | schematic |
+| Threshold error, input common mode at 0.80 and 0.90 V | at most 60 mV | 42.7 mV | tt, 0.90 V | schematic |
+| Comparator decision for 1 mV | at most 2 ns | 1.95 ns | ss | schematic |
+| Ladder tap disturbance while the taps are sampled | at most 5 mV | 1.08 mV | ff | schematic |
+| Output common mode over 10 mismatch samples | at most 20 mV | 22.1 mV, unmet | tt | extracted core |
+| Power, whole stage at 5 MS/s | at most 5.4 mW | 1.65 mW | tt | extracted core |
+| Whole stage, wrong codes at every corner | 0 | 0 | all | extracted core |
+| Whole stage, residue error at every corner | at most 6.4 mV | 1.16 mV | ff | extracted core |
+| Aperture error, 1 MHz tone | at most 13 mV | 6.6 mV | ss | extracted core |
 | Slow 64-step ramp, wrong codes | 0 | 0 | tt | extracted core |
-| Slow ramp, residue error | at most 6.4 mV | 1.01 mV | tt | extracted core |
-| Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.022 mV | tt | extracted core |
-| Bootstrap devices, largest terminal voltage | at most 1.95 V | 1.941 V | ff | extracted switches |
-| D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.086 mV (residue error 1.33 mV) | tt | extracted core |
-| Settling and gain error at ff, 1.7 V, 85 C | at most 80 ns, 0.4% | 11.4 ns, 0.235% | ff, 1.7 V | extracted core |
-| Power, whole stage at 5 MS/s | at most 5.4 mW | not measured on the extracted stage (time-out) | | |
-| Whole stage, wrong codes and residue error at every corner | 0, at most 6.4 mV | not measured on the extracted stage (time-out) | | |
-| Start-up after the supply ramp | at most 10 us | not measured on the extracted stage (time-out) | | |
+| Slow ramp, residue error | at most 6.4 mV | 0.38 mV | tt | extracted core |
+| Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.028 mV | tt | extracted core |
+| Start-up after the supply ramp | at most 10 us | 0.19 us | ss | extracted core |
+| Switches and next-stage load, largest terminal voltage | at most 1.95 V | 1.944 V | ff | extracted switches |
+| Comparator, largest terminal voltage | at most 1.95 V | 2.008 V, unmet | ff | schematic |
+| D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.028 mV (residue error 0.64 mV) | tt | extracted core |
 | SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model is not built yet | | model |
 | Model against transistors on a ramp | at most 3 mV | not measured: the model is not built yet | | model |
 | Encoder bench, reset test, routing and slack | | not measured: not built yet | | |
 
-The whole-stage conversion rows were last measured on the schematic core (the D = +-3
-conversions of the reference row above are the only whole-stage conversions measured on the
-extracted core so far): 0 wrong codes, residue
-error 0.35 mV and power 1.14 mW at ss in a `signoff sim` run with the resized bootstraps. Each drawn
-block also passes its own configuration (zero DRC errors, LVS match, one row on the extracted block):
+The two unmet rows stand on `signoff/pending` with their figures. Each drawn block also passes its
+own configuration (zero DRC errors, LVS match, one row on the extracted block):
 
 | Configuration | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
@@ -101,11 +98,28 @@ bench's 1 mV overdrive.
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
-Bench times in that run, with every core busy (wall time of one run): gain 10 min, settle 10 min,
-loop 3 min, noise 3 min, thresholds 1 to 2 min, ramp 38 min for six decks in parallel, conversion
-and start-up more than 30 min at about 43% of a core. Each bench's time-out is at least three times
-the CPU time that its runs took there. The clean-clone run was still running after 70 minutes, so
-CI's target of 45 minutes on 8 cores is not met yet.
+The clean-clone run took 59 minutes of wall time and 355 minutes of CPU on 8 cores, so CI's target
+of 45 minutes is not met yet. Wall time of one run of each bench there, with the other runs beside
+it:
+
+| Bench | Runs | One run | Time-out |
+|---|---|---|---|
+| conversion | 4 | 13 to 19 min | 60 min |
+| startup | 3 (and 3 with the planted start-up fault) | 16 min | 60 min |
+| ramp | 1 (six decks in parallel) | 15 min | 90 min |
+| gain | 14 (and 3 with the planted bias fault) | 4.4 to 4.8 min | 40 min |
+| settle | 4 | 4.8 to 5.0 min | 30 min |
+| overstress | 3 | 3.9 to 4.1 min | 15 min |
+| references | 1 | 3.6 min | 40 min |
+| sampler | 3 | 2.2 to 3.2 min | 10 min |
+| kickback | 3 | 2.7 to 2.8 min | 15 min |
+| comparator | 3 | 1.4 to 1.9 min | 10 min |
+| loop, noise | 3 each | 1.5 to 1.8 min | 10 min |
+| thresholds | 60 (20 samples at three input common modes) | 0.6 to 1.1 min | 10 min |
+| switch_r, opamp_gain | 3 each | under 0.3 min | 10 min |
+
+The last conversion (ff at 1.7 V) and the planted faults run after everything else and leave most
+cores idle for the last 25 minutes.
 
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
 kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
