@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Write the node pairs of the overstress testbench from the schematics it simulates.
-
-Every MOS device of the deck's top-level instances (subcircuits defined in the netlists read) gives
-its gate-source, gate-drain and drain-source pair, and each pair of nodes is kept once. The deck
-holds two generated blocks, the saved nodes ahead of the transient and the peak of every pair after
-it, each between a begin and an end marker line.
-"""
+"""Write the node pairs of the overstress testbench from the schematics it simulates."""
 
 import argparse
 import sys
