@@ -504,6 +504,27 @@ foreach k {1 2 3 4 5 6} {lappend SELS sel$k; lappend SELBS selb$k}
 tracks c12 [expr {$yb1 - 0.8}] 0.6 [concat ph2 $SELS $SELBS]
 tracks c2 [expr {$yb2 - 0.8}] 0.6 [concat ph2b $SELS $SELBS ph2]
 
+# MOS load on the series node mid<gate> of a DAC gate, strapped along the stack from the
+# inner device's diffusion and dropped beside the gate; returns the load's x
+proc stack_load {gate x0 s offset outer inner kind yb yt w l rail pad} {
+    set mid mid$gate
+    set xm [expr {$x0 - $s * 0.525}]
+    set xc [expr {$x0 - $s * $offset}]
+    set y [dy xg${gate}$inner]
+    set xa [far xg${gate}$outer $s]
+    set xb [near xg${gate}$inner $s]
+    paint_rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$y - 0.16}] [expr {max($xa, $xb) + 0.115}] [expr {$y + 0.16}]
+    drop m1 m2 $mid $xm $y
+    track m2 $mid $y $xm $xc
+    ${kind}_at xg${gate}c $xc $yb $yt $w $l
+    to_rail xg${gate}c left $rail
+    to_rail xg${gate}c right $rail
+    set ypad [py xg${gate}c $pad]
+    column m2 $mid $xc $y $ypad
+    drop m1 m2 $mid $xc $ypad
+    return $xc
+}
+
 foreach side {p n} {
     set s [expr {$side eq "p" ? 1 : -1}]
     foreach slice $SLICES {
@@ -521,21 +542,7 @@ foreach side {p n} {
         column m3 $net $px $pyy [lindex $GATEWIRE($net) 1]
 
         # stack-node load, a PMOS beside the vss-side end
-        set mid mid$up
-        set xm [expr {$x0 - $s * 0.525}]
-        set xc [expr {$x0 - $s * 2.68}]
-        set yn [dy xg${up}na]
-        set xa [far xg${up}nb $s]
-        set xb [near xg${up}na $s]
-        paint_rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$yn - 0.16}] [expr {max($xa, $xb) + 0.115}] [expr {$yn + 0.16}]
-        drop m1 m2 $mid $xm $yn
-        track m2 $mid $yn $xm $xc
-        pmos_at xg${up}c $xc $yb1 $yt1 2.2 1
-        to_rail xg${up}c left $yt1
-        to_rail xg${up}c right $yt1
-        set ypad [py xg${up}c bottom]
-        column m2 $mid $xc $yn $ypad
-        drop m1 m2 $mid $xc $ypad
+        set xc [stack_load $up $x0 $s 2.68 nb na pmos $yb1 $yt1 2.2 1 $yt1 bottom]
         paint_rect nwell [expr {$xc - 1.3}] [expr {$yb1 + 2.44}] [expr {$xc + 1.3}] [expr {$yt1 + 0.45}]
 
         set x0 [expr {$x - $s * 1.32}]
@@ -545,21 +552,7 @@ foreach side {p n} {
         column m3 $net $px $pyy [lindex $GATEWIRE($net) 1]
 
         # stack-node load, on the vdd-side end away from the output
-        set mid mid$dn
-        set xm [expr {$x0 - $s * 0.525}]
-        set xc [expr {$x0 - $s * 2.6}]
-        set yp [dy xg${dn}pb]
-        set xa [far xg${dn}pa $s]
-        set xb [near xg${dn}pb $s]
-        paint_rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$yp - 0.16}] [expr {max($xa, $xb) + 0.115}] [expr {$yp + 0.16}]
-        drop m1 m2 $mid $xm $yp
-        track m2 $mid $yp $xm $xc
-        nmos_at xg${dn}c $xc $yb2 $yt2 1.4 0.8
-        to_rail xg${dn}c left $yb2
-        to_rail xg${dn}c right $yb2
-        set ypad [py xg${dn}c top]
-        column m2 $mid $xc $yp $ypad
-        drop m1 m2 $mid $xc $ypad
+        stack_load $dn $x0 $s 2.6 pa pb nmos $yb2 $yt2 1.4 0.8 $yb2 top
     }
 }
 
