@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with its cause and the fix that stands in
-the design now. The figures in these notes come from schematic simulations of the block in question,
-run while it was being designed, and not from the sign-off run.
+the design now. The figures in these notes come from ``signoff sim`` runs of the named bench while the block was
+being designed, not from the sign-off run. They are from the schematic unless the entry names an
+extracted block.
 
 Op-amp, CMFB and bias
 ---------------------
@@ -90,14 +91,14 @@ DAC gate stack nodes past the rails
   The series node of each DAC NOR and NAND floats while its output-side device is off, and the
   edge on the other input couples into it through that device's gate-drain overlap. ph2b lifted
   the NOR node 65 mV above vdd, and a falling select pulled the NAND node 140 mV below ground,
-  which put 2.04 V across a device at ff. Swapping the inputs only moves the kick elsewhere. Each
+  which put 2.04 V across a device at ff (overstress deck, extracted switches). Swapping the inputs only moves the kick elsewhere. Each
   NOR stack node now carries a 10 fF NMOS to vss and each NAND stack node an 18 fF PMOS to vdd,
   drawn beside the gate. With 13 fF the NAND node still went 42 mV below ground (1.947 V).
 
 Select inverter overshoot
   A rising select coupled through the minimum select inverter's gate-drain overlap into selb, which
   carries only two gate inputs, and lifted it 50 mV above vdd (1.95004 V at ff). Each selb has an
-  8 fF NMOS load now. The worst pair of the switches and load is 1.944 V at ff.
+  8 fF NMOS load now. The worst pair of the switches and load is 1.944 V at ff (extracted switches).
 
 Stale pair list in the overstress deck
   The list of node pairs was first written by hand-run code before the stack-node loads existed,
@@ -255,7 +256,7 @@ Shared input against separate inputs in the threshold search
 
 Whole-stage decks 1.7 times slower with the sampling comparator
   Its phase generator and bootstraps bring each comparator from 29 to about 110 devices, and the
-  conversion deck at tt went from 14 to 25 minutes. KLU in place of Sparse takes about 30% off the
+  conversion deck at tt (extracted core) went from 14 to 25 minutes. KLU in place of Sparse takes about 30% off the
   whole stage's transient (same time points and iterations). Sharing one phase generator among the
   six comparators would remove about 270 devices and is not done yet.
 
@@ -329,7 +330,7 @@ Layout fault that crashed the script
 
 Gain error up by 0.13% on extraction
   The op-amp's inp and outp trunks (and inn and outn) ran 8 um apart on metal3 for about 23 um and
-  coupled 0.22 fF per side. The input is the summing node and the output the residue, so the
+  coupled 0.22 fF per side in the op-amp's extraction. The input is the summing node and the output the residue, so the
   coupling adds to Cf (about 126 fF) and lowers the closed-loop gain by about 0.16%. A vss metal3
   shield between each input trunk and its own side's output trunk removes it from the extraction.
   The switches add no coupling from the residue or the flip-around plates to the summing nodes.

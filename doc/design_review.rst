@@ -212,7 +212,8 @@ Where the covering run is not built yet, or the row is not met, the finding stay
      - The closed-loop gain error rose from 0.026% to 0.15% at tt on extraction. The op-amp's input
        and output trunks on each side coupled 0.22 fF, which adds to Cf.
      - minor
-     - A vss shield between each input trunk and its own side's output trunk.
+     - A vss shield between each input trunk and its own side's output trunk. The gain error is
+       0.068% at tt and 0.138% at ff on the extracted core (clean-clone run at 6376e75).
      - ``gain_error`` on the extracted core
    * - 29
      - The sampling comparator that replaces the four-input StrongARM was reviewed as a change of
@@ -221,9 +222,11 @@ Where the covering run is not built yet, or the row is not met, the finding stay
        before the hold on a shared 50 Ohm input; its bootstraps and latch swing past the rails; each
        comparator grows from 29 to about 110 devices.
      - major
-     - Aperture error 5.1 mV at tt against 13 mV, decision 1.95 ns at ss against 2 ns, tap
-       disturbance under 1.1 mV. The shared input moves the outer thresholds by up to 1.6 mV, within
-       the margin of the threshold row. The whole-stage decks run KLU. The comparator still reaches
+     - In the clean-clone run at 6376e75 (comparator from the schematic, core extracted): aperture
+       error 6.6 mV at ss against 13 mV, decision 1.95 ns at ss against 2 ns, tap disturbance
+       1.08 mV at ff. In two-sample schematic runs of the thresholds deck the shared input moves
+       the outer thresholds by up to 1.6 mV, within the margin of the threshold row. The
+       whole-stage decks run KLU. The comparator still reaches
        2.008 V at ff and stays listed.
      - ``aperture_error``, ``comparator_decision``, ``ladder_kickback``, ``comparator_overstress``
        (every corner)

@@ -90,8 +90,9 @@ own configuration (zero DRC errors, LVS match, one row on the extracted block):
 | `signoff/cmfb.toml` | output common-mode error left by the clamp release | at most 20 mV | 1.18 mV | ss |
 | `signoff/switches.toml` | input switch omega R C dR/R at 1 MHz | at most 3e-4 | 1.49e-4 | ss |
 
-Seven crossed corners (`make crossed`) found three cases outside the locked corners, each listed on
-`signoff/pending`: the op-amp's gain at fs, 1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and
+Seven crossed corners (`signoff sim` runs of `signoff/extra/crossed.toml`, as `make crossed` does,
+with the op-amp, capacitor array, CMFB and switches extracted and the rest from the schematic) found
+three cases outside the locked corners, each listed on `signoff/pending`: the op-amp's gain at fs, 1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and
 -20 C the switches' clock buffers and DAC gates reach 1.958 V (ff) and 1.976 V (ss); and at ss with
 low passives and at fs, 85 C the outer comparators' 1.4 mV systematic offset exceeds the decision
 bench's 1 mV overdrive.
