@@ -44,9 +44,11 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_BLOCKS))
 
-# node pairs of the overstress testbench, rewritten from spice/switches.sp and benches/next_stage.sp
+# node pairs of the overstress testbenches, rewritten from the schematics they simulate
+KICKBACK_NETLISTS := spice/subadc.sp spice/comparator.sp spice/comparator_phases.sp spice/ladder.sp
 pairs:
 	$(PYTHON) scripts/overstress_pairs.py
+	$(PYTHON) scripts/overstress_pairs.py --deck benches/kickback.sp $(KICKBACK_NETLISTS)
 
 # committed picture of the drawn core, from a Python that has the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -8,6 +8,10 @@ Vsupply vdd 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} 5.3n 0.2n 0.2n 9.5n 200n)
 Rclk clk_source clk 200
 
+* Two phase generators, as in the sub-ADC, each timing six comparators
+Xphp vdd 0 clk reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator_phases
+Xphn vdd 0 clk reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator_phases
+
 * One comparator for each threshold and sign of the overdrive
 * The input sits at 1 mV overdrive, and q starts on the other side, so it must
 * flip at the clock edge.
@@ -20,7 +24,7 @@ Vinp_p1 inp_source_p1 0 0.6005
 Rinp_p1 inp_source_p1 inp_p1 50
 Vinn_p1 inn_source_p1 0 1.0995
 Rinn_p1 inn_source_p1 inn_p1 50
-Xp1 vdd 0 clk inp_p1 inn_p1 refp_p1 refn_p1 q_p1 comparator
+Xp1 vdd 0 inp_p1 inn_p1 refp_p1 refn_p1 q_p1 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p1 q_p1 0 3f
 
 Vrefp_n1 refp_source_n1 0 0.6000
@@ -31,7 +35,7 @@ Vinp_n1 inp_source_n1 0 0.5995
 Rinp_n1 inp_source_n1 inp_n1 50
 Vinn_n1 inn_source_n1 0 1.1005
 Rinn_n1 inn_source_n1 inn_n1 50
-Xn1 vdd 0 clk inp_n1 inn_n1 refp_n1 refn_n1 q_n1 comparator
+Xn1 vdd 0 inp_n1 inn_n1 refp_n1 refn_n1 q_n1 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n1 q_n1 0 3f
 
 Vrefp_p2 refp_source_p2 0 0.7000
@@ -42,7 +46,7 @@ Vinp_p2 inp_source_p2 0 0.7005
 Rinp_p2 inp_source_p2 inp_p2 50
 Vinn_p2 inn_source_p2 0 0.9995
 Rinn_p2 inn_source_p2 inn_p2 50
-Xp2 vdd 0 clk inp_p2 inn_p2 refp_p2 refn_p2 q_p2 comparator
+Xp2 vdd 0 inp_p2 inn_p2 refp_p2 refn_p2 q_p2 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p2 q_p2 0 3f
 
 Vrefp_n2 refp_source_n2 0 0.7000
@@ -53,7 +57,7 @@ Vinp_n2 inp_source_n2 0 0.6995
 Rinp_n2 inp_source_n2 inp_n2 50
 Vinn_n2 inn_source_n2 0 1.0005
 Rinn_n2 inn_source_n2 inn_n2 50
-Xn2 vdd 0 clk inp_n2 inn_n2 refp_n2 refn_n2 q_n2 comparator
+Xn2 vdd 0 inp_n2 inn_n2 refp_n2 refn_n2 q_n2 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n2 q_n2 0 3f
 
 Vrefp_p3 refp_source_p3 0 0.8000
@@ -64,7 +68,7 @@ Vinp_p3 inp_source_p3 0 0.8005
 Rinp_p3 inp_source_p3 inp_p3 50
 Vinn_p3 inn_source_p3 0 0.8995
 Rinn_p3 inn_source_p3 inn_p3 50
-Xp3 vdd 0 clk inp_p3 inn_p3 refp_p3 refn_p3 q_p3 comparator
+Xp3 vdd 0 inp_p3 inn_p3 refp_p3 refn_p3 q_p3 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p3 q_p3 0 3f
 
 Vrefp_n3 refp_source_n3 0 0.8000
@@ -75,7 +79,7 @@ Vinp_n3 inp_source_n3 0 0.7995
 Rinp_n3 inp_source_n3 inp_n3 50
 Vinn_n3 inn_source_n3 0 0.9005
 Rinn_n3 inn_source_n3 inn_n3 50
-Xn3 vdd 0 clk inp_n3 inn_n3 refp_n3 refn_n3 q_n3 comparator
+Xn3 vdd 0 inp_n3 inn_n3 refp_n3 refn_n3 q_n3 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n3 q_n3 0 3f
 
 Vrefp_p4 refp_source_p4 0 0.9000
@@ -86,7 +90,7 @@ Vinp_p4 inp_source_p4 0 0.9005
 Rinp_p4 inp_source_p4 inp_p4 50
 Vinn_p4 inn_source_p4 0 0.7995
 Rinn_p4 inn_source_p4 inn_p4 50
-Xp4 vdd 0 clk inp_p4 inn_p4 refp_p4 refn_p4 q_p4 comparator
+Xp4 vdd 0 inp_p4 inn_p4 refp_p4 refn_p4 q_p4 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p4 q_p4 0 3f
 
 Vrefp_n4 refp_source_n4 0 0.9000
@@ -97,7 +101,7 @@ Vinp_n4 inp_source_n4 0 0.8995
 Rinp_n4 inp_source_n4 inp_n4 50
 Vinn_n4 inn_source_n4 0 0.8005
 Rinn_n4 inn_source_n4 inn_n4 50
-Xn4 vdd 0 clk inp_n4 inn_n4 refp_n4 refn_n4 q_n4 comparator
+Xn4 vdd 0 inp_n4 inn_n4 refp_n4 refn_n4 q_n4 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n4 q_n4 0 3f
 
 Vrefp_p5 refp_source_p5 0 1.0000
@@ -108,7 +112,7 @@ Vinp_p5 inp_source_p5 0 1.0005
 Rinp_p5 inp_source_p5 inp_p5 50
 Vinn_p5 inn_source_p5 0 0.6995
 Rinn_p5 inn_source_p5 inn_p5 50
-Xp5 vdd 0 clk inp_p5 inn_p5 refp_p5 refn_p5 q_p5 comparator
+Xp5 vdd 0 inp_p5 inn_p5 refp_p5 refn_p5 q_p5 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p5 q_p5 0 3f
 
 Vrefp_n5 refp_source_n5 0 1.0000
@@ -119,7 +123,7 @@ Vinp_n5 inp_source_n5 0 0.9995
 Rinp_n5 inp_source_n5 inp_n5 50
 Vinn_n5 inn_source_n5 0 0.7005
 Rinn_n5 inn_source_n5 inn_n5 50
-Xn5 vdd 0 clk inp_n5 inn_n5 refp_n5 refn_n5 q_n5 comparator
+Xn5 vdd 0 inp_n5 inn_n5 refp_n5 refn_n5 q_n5 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n5 q_n5 0 3f
 
 Vrefp_p6 refp_source_p6 0 1.1000
@@ -130,7 +134,7 @@ Vinp_p6 inp_source_p6 0 1.1005
 Rinp_p6 inp_source_p6 inp_p6 50
 Vinn_p6 inn_source_p6 0 0.5995
 Rinn_p6 inn_source_p6 inn_p6 50
-Xp6 vdd 0 clk inp_p6 inn_p6 refp_p6 refn_p6 q_p6 comparator
+Xp6 vdd 0 inp_p6 inn_p6 refp_p6 refn_p6 q_p6 reset_on_p ref_on_p ref_onb_p sense_p senseb_p bottom_off_p hold_p track_p fire_p comparator
 Cload_p6 q_p6 0 3f
 
 Vrefp_n6 refp_source_n6 0 1.1000
@@ -141,7 +145,7 @@ Vinp_n6 inp_source_n6 0 1.0995
 Rinp_n6 inp_source_n6 inp_n6 50
 Vinn_n6 inn_source_n6 0 0.6005
 Rinn_n6 inn_source_n6 inn_n6 50
-Xn6 vdd 0 clk inp_n6 inn_n6 refp_n6 refn_n6 q_n6 comparator
+Xn6 vdd 0 inp_n6 inn_n6 refp_n6 refn_n6 q_n6 reset_on_n ref_on_n ref_onb_n sense_n senseb_n bottom_off_n hold_n track_n fire_n comparator
 Cload_n6 q_n6 0 3f
 
 * Latches on the other side of the decision
@@ -187,7 +191,7 @@ else
   echo "decision_ns = $&decision"
 end
 
-* Supply current per comparator at 5 MS/s
+* Supply current per comparator at 5 MS/s, with a sixth of a phase generator
 * The run holds one decision and one reset. The standing current, taken at its
 * end, flows over the whole 200 ns conversion instead.
 meas tran charge integ i(vsupply) from=5n to=25n

@@ -233,25 +233,37 @@ def startup(folder):
     except MeasureError as error:
         print(f"core: {error}", file=sys.stderr)
         core, started = values["core_end"] - values["core_ramp_end"], False
+    # a stage that never started prints the simulated time after the ramp, a lower bound
     print(f"core_ready_us = {(core + values['core_ramp_end']) * 1e6:.3f}")
+    print(f"startup_reached = {int(started)}")
+    print(f"startup_us = {max(core, 0.0) * 1e6:.3f}")
 
-    # the bias alone must reach the levels the MDAC's own bias holds at the end of the first run
-    trace = read_table(folder / "startup_bias.txt", 12)
+
+# a started bias generator draws about 0.1 mA; a copy below this never left the zero-current state
+COPY_STARTED_A = 20e-6
+
+
+def bias_startup(folder):
+    values = read_values(folder / "post.txt")
+    # ngspice counts a source's current into its positive pin, so a supply that delivers reads negative
+    copy_current = -values["copy_supply_current"]
+    if copy_current < COPY_STARTED_A:
+        raise MeasureError(f"the bench-started copy draws {copy_current * 1e6:.2f} uA, so it is no reference")
     lines = ("vbp", "vbn", "vcp", "vboostp", "vboostn", "vref_cm")
-    bias = 0.0
-    for column, line in zip(range(1, 12, 2), lines):
-        reference = values[f"ref_{line}"]
+    trace = read_table(folder / "bias_startup.txt", 4 * len(lines))
+    started, worst = True, 0.0
+    for index, line in enumerate(lines):
+        time, value = trace[:, 4 * index], trace[:, 4 * index + 1]
+        reference = trace[-1, 4 * index + 3]
         try:
-            seconds = measure.settle_time(trace[:, column - 1], trace[:, column], values["bias_ramp_end"], 0.01 * abs(reference), final=reference)
+            seconds = measure.settle_time(time, value, values["ramp_end"], 0.01 * abs(reference), final=reference)
         except MeasureError as error:
             print(f"bias line {line}: {error}", file=sys.stderr)
-            seconds, started = values["bias_end"] - values["bias_ramp_end"], False
-        bias = max(bias, seconds)
-    # a circuit that never started prints the simulated time after the ramp, a lower bound
+            seconds, started = values["end"] - values["ramp_end"], False
+        worst = max(worst, seconds)
+    # a generator that never started prints the simulated time after the ramp, a lower bound
     print(f"startup_reached = {int(started)}")
-    print(f"core_startup_us = {max(core, 0.0) * 1e6:.3f}")
-    print(f"bias_startup_us = {bias * 1e6:.3f}")
-    print(f"startup_us = {max(core, bias, 0.0) * 1e6:.3f}")
+    print(f"startup_us = {worst * 1e6:.3f}")
 
 
 def sampler(folder):
@@ -269,7 +281,7 @@ def sampler(folder):
 
 
 def main(argv):
-    commands = ("settle", "gain", "loop", "noise", "conversion", "startup", "sampler")
+    commands = ("settle", "gain", "loop", "noise", "conversion", "startup", "bias_startup", "sampler")
     if len(argv) != 1 or argv[0] not in commands:
         print("usage: post.py " + "|".join(commands), file=sys.stderr)
         return 2

@@ -1,12 +1,11 @@
-chronosettle startup: MDAC and bias from a 2 us supply ramp with the clocks running, and the bias alone on a 1 ms ramp
+chronosettle startup: MDAC and its bias from a 2 us supply ramp with the clocks running
+* The bias generator alone on a slow supply ramp is the bias_startup bench's.
 .include $ROOT/spice/mdac.sp
 .include $ROOT/benches/next_stage.sp
 
-* MDAC supply ramps over 2 us; the bias-alone copy has its own supply, ramped over 1 ms
+* MDAC supply ramps over 2 us
 vsup vddsrc 0 pwl(0 0 2u {vdd})
 rsup vddsrc vdd 0.2
-vsupb vddbsrc 0 pwl(0 0 1m {vdd})
-rsupb vddbsrc vddb 0.2
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/phases.inc
 .include $ROOT/benches/selects.inc
@@ -24,15 +23,13 @@ vsel6 seld6 0 dc 0
 xmdac vdd 0 phi1 phi1e phi2 vinp vinn vcmi vcm vrefp vrefn sel1 sel2 sel3 sel4 sel5 sel6
 + vresp vresn vresp vresn clkc sump sumn cmc mdac
 xload vdd 0 vresp vresn phi2e vrefp vrefn vcm dsel botp botn topp topn next_stage
-xbiasb vddb 0 bvbp bvbn bvcp bvboostp bvboostn bvref_cm bias
 
 * KLU takes about 30% off the whole stage's transient against Sparse
 .options klu
 
 .control
 save v(vinp) v(vinn) v(vrefp) v(vrefn) v(vresp) v(vresn) v(botp) v(botn) v(topp) v(topn)
-+ v(xmdac.vbp) v(xmdac.vbn) v(xmdac.vcp) v(xmdac.vboostp) v(xmdac.vboostn) v(xmdac.vref_cm)
-tran 0.1n 14u 0 1n
+tran 0.1n 14u 0 2n
 let vin_pins = v(vinp) - v(vinn)
 let vref_pins = v(vrefp) - v(vrefn)
 let cm = (v(vresp) + v(vresn))/2
@@ -54,24 +51,6 @@ while j < 70
   echo "core $&theld $&vin $&vref $&cmout $&held" >> startup_core.txt
   let j = j + 1
 end
-meas tran ref_vbp find v(xmdac.vbp) at=13.9e-6
-meas tran ref_vbn find v(xmdac.vbn) at=13.9e-6
-meas tran ref_vcp find v(xmdac.vcp) at=13.9e-6
-meas tran ref_vboostp find v(xmdac.vboostp) at=13.9e-6
-meas tran ref_vboostn find v(xmdac.vboostn) at=13.9e-6
-meas tran ref_vref_cm find v(xmdac.vref_cm) at=13.9e-6
-echo "core_ramp_end 2e-6 core_end 14e-6 bias_ramp_end 1e-3 bias_end 1.2e-3" > post.txt
-echo "ref_vbp $&ref_vbp ref_vbn $&ref_vbn ref_vcp $&ref_vcp ref_vboostp $&ref_vboostp ref_vboostn $&ref_vboostn ref_vref_cm $&ref_vref_cm" >> post.txt
-destroy all
-
-* bias alone: the clocks stop so that the millisecond ramp runs in long steps
-alter @vphi1[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vphi1e[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vphi2[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vphi2e[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vdsel[pulse] = [ 0 0 0 1n 1n 1 2 ]
-save v(bvbp) v(bvbn) v(bvcp) v(bvboostp) v(bvboostn) v(bvref_cm)
-tran 100n 1.2m 0 1u
-wrdata startup_bias.txt v(bvbp) v(bvbn) v(bvcp) v(bvboostp) v(bvboostn) v(bvref_cm)
+echo "core_ramp_end 2e-6 core_end 14e-6" > post.txt
 .endc
 .end

@@ -46,14 +46,15 @@ Rinn6 inn_source6 vinn6 50
 Vclk clk_source 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 20n 40n)
 Rclk clk_source clk 200
 
-* Ladder and comparators as in the sub-ADC
+* Ladder, phase generator and comparators as in the sub-ADC
+Xph vdd 0 clk reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator_phases
 Xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
-Xc1 vdd 0 clk vinp1 vinn1 tap3 tap13 t1 comparator
-Xc2 vdd 0 clk vinp2 vinn2 tap5 tap11 t2 comparator
-Xc3 vdd 0 clk vinp3 vinn3 tap7 tap9 t3 comparator
-Xc4 vdd 0 clk vinp4 vinn4 tap9 tap7 t4 comparator
-Xc5 vdd 0 clk vinp5 vinn5 tap11 tap5 t5 comparator
-Xc6 vdd 0 clk vinp6 vinn6 tap13 tap3 t6 comparator
+Xc1 vdd 0 vinp1 vinn1 tap3 tap13 t1 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
+Xc2 vdd 0 vinp2 vinn2 tap5 tap11 t2 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
+Xc3 vdd 0 vinp3 vinn3 tap7 tap9 t3 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
+Xc4 vdd 0 vinp4 vinn4 tap9 tap7 t4 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
+Xc5 vdd 0 vinp5 vinn5 tap11 tap5 t5 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
+Xc6 vdd 0 vinp6 vinn6 tap13 tap3 t6 reset_on ref_on ref_onb sense senseb bottom_off hold track fire comparator
 
 * Estimated wire load
 Cwclk clk 0 6f

@@ -237,10 +237,36 @@ Tail below ground when fire fell
   A fast fire fall pushed the tail and the input-pair drains 0.15 V below ground at ff. Only the
   rising edge is timed, so the fire pull-down is 0.42 um now.
 
+Comparator overstress at ff, second attempt
+  With the shared phase generator the comparator reached 2.021 V at ff (1.9 V supply), every
+  excess a node kicked about 0.1 V past a rail: the bootstrap pull-down node above vdd when onb
+  rises (Mgo drain), the latch outputs above vdd when left and right come out of reset ahead of
+  them (the output buffers' gates), and the bootstrap capacitor's top plate above vdd. The
+  pull-down holder went from 1 to 4 um and the left and right reset devices from 1 to 0.42 um;
+  0.42 um on outl and outr as well made the outputs' kick larger (2.016 V), and a 2 um holder gave
+  2.004 V. The comparator now reaches 1.997 V at ff (bootstrap charge device, gate to drain), 1.942 V
+  at tt and 1.862 V at ss, and the row stays listed. Decision 1.88 ns at ss, thresholds 0.78 mV at
+  ss without mismatch.
+
 Outer thresholds moved by a kick load
   8 fF on the bootstrap cascode source, added against its overshoot, was charged from the rising
   switch gate and moved the outer thresholds outward by 1.4 mV at ss, so the outer comparators no
   longer decided a 1 mV overdrive. It was taken out again.
+
+Six phase generators switching together
+  Each comparator had its own phase generator, about 50 of its 111 devices, and the six generators
+  were identical and switched on the same edges. That made the sub-ADC 666 devices and the
+  whole-stage decks slow to expand and to step. One generator now times all six comparators
+  (spice/comparator_phases.sp): its output stages are six times wider, so each shared line sees
+  the same load per unit of drive, the delay stages keep their sizes, and the hold delay node, which
+  now carries the six-times hold driver, has a smaller MIM (53 fF). The late2 inputs of the
+  bottom-plate gate keep one comparator's size: at six times, their overlap kicked late2 0.1 V
+  below ground at ff. The sub-ADC has about 250 devices fewer. Against the per-comparator generators (signoff sim, schematic, with the reset
+  and holder sizes of the next entry): decision 1.88 ns at ss (was 1.95) and 1.08 ns at ff; supply
+  4.9 uA per comparator at tt (was 7.5); tap disturbance 1.14 mV at ff (was 1.08); thresholds over
+  20 samples 34.8 mV at tt and 34.2 mV with the input common mode at 0.80 and 0.90 V (the
+  fixed-seed draws moved with the devices). Before the next entry's change the comparator reached
+  2.021 V at ff (was 2.008).
 
 Reference phase too short in the comparator bench
   At ss both tap switches are weak on the 0.8 and 0.9 V taps (11 to 18 ns), and a 30 ns low phase
@@ -257,8 +283,8 @@ Shared input against separate inputs in the threshold search
 Whole-stage decks 1.7 times slower with the sampling comparator
   Its phase generator and bootstraps bring each comparator from 29 to about 110 devices, and the
   conversion deck at tt (extracted core) went from 14 to 25 minutes. KLU in place of Sparse takes about 30% off the
-  whole stage's transient (same time points and iterations). Sharing one phase generator among the
-  six comparators would remove about 270 devices and is not done yet.
+  whole stage's transient (same time points and iterations). The six comparators now share one
+  phase generator (see above).
 
 Bisection printing its own range edge
   The threshold search ran over +-80 mV, and a threshold outside that range came out as 79.8 mV.
@@ -273,6 +299,16 @@ Whole-stage decks past their time-out
   step was limited to 0.2 ns. At 0.5 ns the same six conversions ran 1.5 times faster and the held
   residues agreed to 1 uV (the input at the sampling instant to 7 uV), so the conversion, ramp,
   reference and gain decks now step at most 0.5 ns.
+
+Overstress entries that start at their own index
+  The overstress deck's peaks vector was made by vector(N), which holds 0, 1, 2 and so on, so a
+  pair line that failed left its index in place, and the first two entries would have read 0 and
+  1 V and passed. Every entry now starts at -1, and a deck with any entry still negative prints no
+  figure. The comparator's pairs in the kickback deck, hand-listed before, are now written by the
+  same generator (scripts/overstress_pairs.py, which now reads MOS lines as well as kit
+  subcircuits), 816 pairs over the phase generator and the six comparators. The kickback test that
+  dropped a tap checked both figures; it now checks the tap figure, and a new case leaves one node
+  out of the saves and checks that the overstress figure is withheld.
 
 CI passing over an open verdict
   The CI script compared the whole verdict line with the bare words, so an open verdict read as a
@@ -361,7 +397,9 @@ Comparator decision at ss with low passives and at fs, 85 C
   with low passives (-20 C, 1.7 V) and at fs, 85 C, 1.7 V the outer comparators carry 1.4 mV of
   systematic outward offset, more than the bench's 1 mV overdrive, so those comparators decide the
   wrong way and the bench prints no decision time. At the locked ss corner the offset is 0.8 mV.
-  The case is listed on signoff/pending.
+  The case is listed on signoff/pending. With the shared phase generator (signoff sim at the
+  seven crossings, outside CI) the offset there is 1.7 mV and the other five crossings decide in
+  1.02 to 1.76 ns.
 
 Budget model
 ------------

@@ -83,9 +83,10 @@ Where the covering run is not built yet, or the row is not met, the finding stay
      - A start-up bench of the bias core alone never shows an SC CMFB starting from empty capacitors,
        and the first conversions of other benches fall inside its transient.
      - major
-     - Start-up is the worse of bias and core from a 2 us ramp with clocks and of the bias alone on a
-       1 ms ramp. Every bench has its own warm-up.
-     - ``startup``, and the planted fault that cuts the start-up branch
+     - Start-up of the bias and core from a 2 us ramp with clocks (``startup``), and of the bias
+       alone on a 1 ms ramp against a copy that the bench starts (``bias_startup``). Every bench has
+       its own warm-up.
+     - ``startup``, ``bias_startup``, and the planted fault that cuts the start-up branch
    * - 10
      - The ramp as 64 serial conversions plus reruns runs 16 to 22 min on one core.
      - major
@@ -227,6 +228,20 @@ Where the covering run is not built yet, or the row is not met, the finding stay
        1.08 mV at ff. In two-sample schematic runs of the thresholds deck the shared input moves
        the outer thresholds by up to 1.6 mV, within the margin of the threshold row. The
        whole-stage decks run KLU. The comparator still reaches
-       2.008 V at ff and stays listed.
+       2.008 V at ff and stays listed. The six comparators now share one phase generator (row
+       30).
      - ``aperture_error``, ``comparator_decision``, ``ladder_kickback``, ``comparator_overstress``
        (every corner)
+   * - 30
+     - CI ran 59 minutes against 45 on a clean clone. Each comparator carried its own phase generator,
+       six identical ones switching together, and the planted start-up fault reran the whole 14 us
+       start-up deck at three corners while five cores stood idle.
+     - major
+     - One phase generator for the six comparators, with output stages six times wider (about 250
+       devices fewer; decision 1.88 ns at ss, thresholds 34.8 mV over 20 samples, signoff sim on
+       the schematic). The bias alone on the slow ramp is its own short bench, and the fault aims
+       at it. The start-up deck steps at most 2 ns. The project's rows are ordered so that their
+       longest runs are queued first. The comparator reaches 1.997 V at ff after a second attempt
+       and stays listed.
+     - ``comparator_decision``, ``threshold_error``, ``ladder_kickback``, ``comparator_overstress``,
+       ``bias_startup``, the planted start-up fault, and the CI time in the README

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the node pairs of the overstress testbench from the schematics it simulates."""
+"""Write the node pairs of an overstress testbench (overstress.sp, kickback.sp) from the schematics it simulates."""
 
 import argparse
 import sys
@@ -99,6 +99,12 @@ def parse_netlist(text, source="netlist", subcircuits=None):
             continue
         elif keyword[0] == "x":
             nodes, model = split_instance(tokens, where)
+            subcircuits[current]["body"].append((keyword, nodes, model, where))
+        elif keyword[0] == "m":
+            # a MOS line must name one of the kit's 1.8 V models and its four nodes
+            nodes, model = split_instance(tokens, where)
+            if model not in MOS_MODELS or len(nodes) != 4:
+                raise PairsError(f"{where}: {tokens[0]} is not a four-node MOS of the kit's 1.8 V models")
             subcircuits[current]["body"].append((keyword, nodes, model, where))
         elif keyword[0] in PRIMITIVES:
             if len(tokens) < 4:
@@ -239,7 +245,8 @@ def render(groups):
     total = sum(len(items) for _, items in groups)
     peaks = [
         "* largest |Vgs|, |Vgd| and |Vds| of every device, each node pair once",
-        f"let peaks = vector({total})",
+        "* Every entry starts at -1, so a line that fails leaves a mark that withholds the figure.",
+        f"let peaks = 0*vector({total}) - 1",
         "set pairs = ( )",
     ]
     index = 0

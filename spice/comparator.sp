@@ -1,4 +1,5 @@
 * Switched-capacitor StrongARM comparator with bootstrapped input switches and a NAND latch
+* Its phases come from comparator_phases, which the sub-ADC's six comparators share.
 
 * Bootstrapped gate for one input switch
 * The gate rises to vin plus about 0.85 vdd, so the switch keeps the same
@@ -33,96 +34,16 @@ Mbv capbot gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.2
 * Gate pull-down
 * The gate reaches vin + 0.85 vdd, so a cascode with its gate at vdd takes most
 * of it. The 0.5 um pull-down stays weak against the 2 um cascode, which keeps
-* the cascode below 1.95 V while the gate comes down.
+* the cascode below 1.95 V while the gate comes down. The 4 um holder keeps the
+* pull-down node near vdd against the kick of onb's rising edge (2.02 V at ff
+* with 1 um).
 Mgc gate vdd pulldown vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 Mgo pulldown onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mgh pulldown onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Mgh pulldown onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 .ends comparator_boot
 
 
-.subckt comparator vdd vss clk inp inn refp refn q
-
-* Clock phases
-* While clk is low the bottom plates sit on the ladder taps and the top plates
-* on the reset level. When clk rises the top plates are released first, then
-* the taps, and then the bootstrapped switches put the inputs on the bottom
-* plates. The top plates then carry the input minus the threshold, and both
-* sides sit at the same level at the threshold whatever the common mode.
-Mc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-Mc2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mc2p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-Mc3n clkd2b clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mc3p clkd2b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mc4n clkd3 clkd2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mc4p clkd3 clkd2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-
-* Top-plate reset, off first when clk rises and on last after it falls
-Mrsna reset_on clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mrsnb reset_on clkd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mrspa reset_stack clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mrspb reset_on clkd3 reset_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-
-* Reference phase, off after the reset and on again only once sense is low
-Mrfna ref_on clkd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mrfnb ref_on sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mrfpa ref_stack clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-Mrfpb ref_on sense ref_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-Mrfbn ref_onb ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mrfbp ref_onb ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-
-* Reference phase again, for the sense gate
-* The wide sense gate hangs on its own driver. On ref_on its drain overlap
-* pulled ref_on 0.22 V below ground when sense fell. Taking it from ref_onb
-* also keeps the input switches open until the PMOS tap switches are off.
-Mrln ref_late ref_onb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Mrlp ref_late ref_onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-
-* Sense phase, 2/8 um so the bootstraps start within 0.1 ns of ref_late
-Msnna sense clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Msnnb sense ref_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Msnpa sense_stack clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Msnpb sense ref_late sense_stack vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Msnbn senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Msnbp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-
-* Bootstrap bottom plates, released with sense and grounded two delays after it falls
-Ml1n late1 sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Ml1p late1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Xcl1 late1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Ml2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Ml2p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Xcl2 late2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Mbona bottom_off sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mbonb bottom_off late2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mbopa bottom_stack sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-Mbopb bottom_off late2 bottom_stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
-
-* Hold delay
-* Two stages whose 2 um pull-downs discharge about 75 fF of MIM each. Wide
-* devices track the bootstrapped switches over the corners better than
-* minimum ones, and the hold must come after the top plates have settled
-* (0.65 ns after clk at ff, 0.9 ns at ss).
-Mh1n hold1 sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Mh1p hold1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Xch1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Mh2n hold1b hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mh2p hold1b hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-Mh3n hold2 hold1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Mh3p hold2 hold1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Xch2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* hold drives the two 2 um dummies and the track driver
-Mh4n hold hold2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-Mh4p hold hold2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* track drives the two 4 um hold switches and the fire driver
-Mh5n track hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Mh5p track hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* fire drives the tail, the four reset devices and the two kick capacitors
-* Only the rising edge is timed. Fire falls slowly through 0.42 um, so the tail
-* and the reset devices hand over gently. A fast fall pushed the tail and the
-* input pair drains 0.15 V below ground at ff.
-Mf1n fire track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Mf1p fire track vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+.subckt comparator vdd vss inp inn refp refn q reset_on ref_on ref_onb sense senseb bottom_off hold track fire
 
 * Input switches
 * 2 um bootstrapped, about 0.3 kOhm, so the bottom plates settle in tens of ps
@@ -192,11 +113,13 @@ M7 outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} 
 M8 outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * Reset to vdd while fire is low
-* Small, they have the whole reference phase to restore the nodes
+* Small, they have the whole reference phase to restore the nodes. left and
+* right come up through 0.42 um, behind outl and outr: rising first, they
+* kicked the outputs 0.1 V above vdd through the latch devices at ff.
 M9 outl fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 M10 outr fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-M11 left fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-M12 right fire vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+M11 left fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+M12 right fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * Output buffers
 * Two inverters on each side give outl and outr the same load whatever the
@@ -245,8 +168,5 @@ Cw14 gatep vss 1f
 Cw15 gaten vss 1f
 Cw16 bottomp vss 3f
 Cw17 bottomn vss 3f
-Cw18 sense vss 2f
-Cw19 ref_on vss 2f
-Cw20 fire vss 2f
 
 .ends comparator

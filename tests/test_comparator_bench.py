@@ -5,7 +5,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "comparator.sp"
-INSTANCE = re.compile(r"^X(([pn])\d) vdd 0 clk \S+ \S+ \S+ \S+ (q_\S+) comparator$", re.MULTILINE)
+INSTANCE = re.compile(r"^X(([pn])\d) vdd 0 \S+ \S+ \S+ \S+ (q_\S+) .* comparator$", re.MULTILINE)
+GENERATOR = re.compile(r"^Xph[pn] vdd 0 clk .* comparator_phases$", re.MULTILINE)
 
 
 def decision_ns(run_ngspice, tau_ns):
@@ -21,6 +22,8 @@ def decision_ns(run_ngspice, tau_ns):
 
     text, count = INSTANCE.subn(stand_in, text)
     assert count == 12
+    text, count = GENERATOR.subn("", text)
+    assert count == 2
     title, body = text.split("\n", 1)
     output = run_ngspice(title + "\n.param vdd=1.8\n" + body)
     match = re.search(r"^decision_ns = (\S+)", output, re.MULTILINE)

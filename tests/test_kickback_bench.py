@@ -6,6 +6,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "kickback.sp"
 COMPARATOR = ROOT / "spice" / "comparator.sp"
+PHASES = ROOT / "spice" / "comparator_phases.sp"
+PHASE_NETS = "reset_on ref_on ref_onb sense senseb bottom_off hold track fire"
 INSTANCE = "Xsub vdd 0 clk vinp vinn vrefp vrefn t1 t2 t3 t4 t5 t6 subadc"
 INCLUDE = ".include $ROOT/spice/subadc.sp"
 TAPS = {3: 0.60, 5: 0.70, 7: 0.80, 9: 0.90, 11: 1.00, 13: 1.10}
@@ -18,8 +20,8 @@ WINDOW_NS = 2.303
 EDGES_NS = [93.1, 193.1, 293.1, 393.1, 493.1]
 
 
-def skeleton(name, text, driven):
-    """A subcircuit with the ports and inner nodes of one in spice/comparator.sp, each inner node on 1 MOhm to vss."""
+def skeleton(name, text, driven, tied=()):
+    """A subcircuit with the ports and inner nodes of one in spice/, each inner node and each tied port on 1 MOhm to vss."""
     match = re.search(rf"^\.subckt {name} (.*?)\n(.*?)^\.ends", text, re.DOTALL | re.MULTILINE)
     ports = match.group(1).split()
     nodes, lines = [], []
@@ -35,22 +37,23 @@ def skeleton(name, text, driven):
         else:
             terminals = fields[1:3]
         nodes += [node for node in terminals if node not in ports and node not in nodes]
+    nodes += [node for node in tied if node not in nodes]
     lines += [f"rstand_{node} {node} vss 1meg" for node in nodes if node not in driven]
     return f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines + list(driven.values())) + f"\n.ends {name}\n"
 
 
 def stand_in(kicks, stress=None, drop_tap=None):
-    """Sub-ADC stand-in: behavioural taps with known kicks and comparators made of their bare nodes."""
-    text = COMPARATOR.read_text()
-    driven = {
+    """Sub-ADC stand-in: behavioural taps with known kicks, and comparators and phases made of their bare nodes."""
+    phases = {
         "ref_raw": "bref_raw ref_raw vss v = v(vdd) * (1 - u(v(clk) - v(vdd)/2))",
         "ref_on": "rref ref_raw ref_on 1k\ncref ref_on vss 1p",
         "ref_onb": "bref_onb ref_onb vss v = v(vdd) - v(ref_on)",
     }
+    comparator = {}
     if stress is not None:
         # only in the comparator whose refp is tap 13, for one nanosecond
         node, volts = stress
-        driven[node] = f"bstress {node} vss v = {volts} * u(v(refp) - 1.05) * u(time - 250n) * u(251n - time)"
+        comparator[node] = f"bstress {node} vss v = {volts} * u(v(refp) - 1.05) * u(time - 250n) * u(251n - time)"
     lines = [".subckt subadc vdd vss clk vinp vinn vrefp vrefn t1 t2 t3 t4 t5 t6"]
     for tap, level in TAPS.items():
         if tap == drop_tap:
@@ -61,14 +64,27 @@ def stand_in(kicks, stress=None, drop_tap=None):
                 points += [f"{start_ns - 0.1}n 0", f"{start_ns}n {millivolts}m", f"{stop_ns}n {millivolts}m", f"{stop_ns + 0.1}n 0"]
         lines.append(f"vkick{tap} kick{tap} vss pwl({' '.join(points)})")
         lines.append(f"btap{tap} tap{tap} vss v = {level} + v(kick{tap})")
+    lines.append(f"Xph vdd vss clk {PHASE_NETS} comparator_phases")
     for k, (positive, negative) in PAIRS.items():
-        lines.append(f"Xc{k} vdd vss clk vinp vinn tap{positive} tap{negative} t{k} comparator")
+        lines.append(f"Xc{k} vdd vss vinp vinn tap{positive} tap{negative} t{k} {PHASE_NETS} comparator")
     lines.append(".ends subadc")
-    return "\n".join(lines) + "\n" + skeleton("comparator", text, driven) + skeleton("comparator_boot", text, {})
+    return (
+        "\n".join(lines)
+        + "\n"
+        + skeleton("comparator_phases", PHASES.read_text(), phases, tied=PHASE_NETS.split())
+        + skeleton("comparator", COMPARATOR.read_text(), comparator)
+        + skeleton("comparator_boot", COMPARATOR.read_text(), {})
+    )
 
 
-def run(run_ngspice, kicks, stress=None, drop_tap=None, clock=True):
+def run(run_ngspice, kicks, stress=None, drop_tap=None, clock=True, unsaved=None):
     text = BENCH.read_text()
+    if unsaved is not None:
+        # leave one node out of the generated saves, as a deck that lost a line would
+        begin, end = text.index("* begin generated saves"), text.index("* end generated saves")
+        block = text[begin:end]
+        assert f" {unsaved} " in block + " "
+        text = text[:begin] + re.sub(rf" {re.escape(unsaved)}(?= |$)", "", block, flags=re.MULTILINE) + text[end:]
     assert INSTANCE in text and INCLUDE in text
     text = text.replace(INCLUDE, stand_in(kicks, stress, drop_tap))
     if not clock:
@@ -123,54 +139,9 @@ def test_missing_tap_gives_no_figure(run_ngspice):
     output, figures = run(run_ngspice, [(5, EDGES_NS[1] + 1.0, EDGES_NS[1] + 1.5, 3.0)], drop_tap=13)
     assert "tap_disturbance_mv" not in figures, output[-3000:]
     assert "tap13_disturbance_mv" not in figures
-    assert "comparator_overstress_v" not in figures
 
 
-def device_pairs():
-    """Every terminal pair (gate-source, gate-drain, drain-source) of the comparator's MOS devices, flattened."""
-    text = COMPARATOR.read_text()
-    cells = {
-        name: (ports.split(), body)
-        for name, ports, body in re.findall(r"^\.subckt (\S+) (.*?)\n(.*?)^\.ends", text, re.DOTALL | re.MULTILINE)
-    }
-    outer = {"vdd": "VDD", "vss": "GND", "clk": "CLK", "inp": "INP", "inn": "INN", "refp": "REFP", "refn": "REFN", "q": "Q"}
-
-    def flatten(name, mapping, prefix):
-        ports, body = cells[name]
-        pairs = set()
-        for line in body.splitlines():
-            fields = line.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            nodes = [mapping.get(node, prefix + node) for node in fields[1:]]
-            if fields[0][0] in "Mm":
-                drain, gate, source = nodes[:3]
-                pairs |= {frozenset(pair) for pair in ((gate, source), (gate, drain), (drain, source)) if pair[0] != pair[1]}
-            elif fields[0][0] in "Xx" and fields[-1] in cells:
-                inner = dict(zip(cells[fields[-1]][0], nodes))
-                pairs |= flatten(fields[-1], inner, prefix + fields[0].lower() + ".")
-        return pairs
-
-    return flatten("comparator", outer, "")
-
-
-def deck_pairs():
-    """The terminal pairs that the deck's overstress lines compare."""
-    names = {
-        "v(vdd)": "VDD", "v(clk)": "CLK", "v(vinp)": "INP", "v(vinn)": "INN",
-        "v(xsub.tap$taps[$k])": "REFP", "v(xsub.tap$negative[$k])": "REFN", "v(t$k)": "Q",
-    }
-    text = BENCH.read_text()
-    size = int(re.search(r"let spans = 0\*vector\((\d+)\) - 1", text).group(1))
-    pairs = []
-    for expression in re.findall(r"^  let spans\[\d+\] = vecmax\(abs\((.*)\)\)$", text, re.MULTILINE):
-        terms = [term.strip() for term in expression.split(" - ")]
-        nodes = [names.get(term) or re.fullmatch(r"v\(\{\$c\}\.(\S+)\)", term).group(1) for term in terms]
-        pairs.append(frozenset(nodes if len(nodes) == 2 else nodes + ["GND"]))
-    return size, pairs
-
-
-def test_overstress_lines_cover_every_device():
-    size, pairs = deck_pairs()
-    assert len(pairs) == size == len(set(pairs))
-    assert set(pairs) == device_pairs()
+def test_unmeasured_pair_gives_no_overstress_figure(run_ngspice):
+    output, figures = run(run_ngspice, [], unsaved="v(xsub.xc1.topp)")
+    assert "comparator_overstress_v" not in figures, output[-3000:]
+    assert "tap_disturbance_mv" in figures

@@ -39,6 +39,30 @@ def test_committed_deck_is_fresh():
     assert overstress_pairs.main(["--check"]) == 0
 
 
+def test_committed_kickback_deck_is_fresh():
+    netlists = [str(ROOT / "spice" / name) for name in ("subadc.sp", "comparator.sp", "comparator_phases.sp", "ladder.sp")]
+    assert overstress_pairs.main(["--check", "--deck", str(ROOT / "benches" / "kickback.sp")] + netlists) == 0
+
+
+def test_mos_line_is_read_as_a_device():
+    netlist = """\
+.subckt inv in out vdd vss
+mn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+mp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends inv
+"""
+    as_mos = pairs_of(DECK, netlist)
+    as_instances = pairs_of(DECK, INVERTER)
+    assert [(group, [(label.replace(".m", ".x"), a, b) for label, a, b in items]) for group, items in as_mos] == as_instances
+
+
+@pytest.mark.parametrize("line", ["Mn y a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15", "Mn y a vss vss nch w=0.5 l=0.15"])
+def test_mos_line_with_wrong_nodes_or_model_fails(line):
+    netlist = f".subckt inv a y vdd vss\n{line}\n.ends inv\n"
+    with pytest.raises(overstress_pairs.PairsError, match="four-node MOS"):
+        overstress_pairs.generate(DECK, [("inv.sp", netlist)])
+
+
 def test_inverter_gives_each_pair_once():
     groups = pairs_of(DECK, INVERTER)
     assert groups == [
@@ -59,7 +83,7 @@ def test_inverter_block_in_the_deck():
     text = overstress_pairs.generate(DECK, [("inv.sp", INVERTER)])
     lines = text.splitlines()
     assert "save v(a) v(vdd) v(y)" in lines
-    assert "let peaks = vector(5)" in lines
+    assert "let peaks = 0*vector(5) - 1" in lines
     assert "let peaks[0] = peak(v(a), 0)" in lines
     assert "let peaks[4] = peak(v(y), v(vdd))" in lines
     assert overstress_pairs.generate(text, [("inv.sp", INVERTER)]) == text

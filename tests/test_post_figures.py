@@ -184,7 +184,7 @@ def test_conversion_rejects_garbled_records(tmp_path):
 
 # start-up
 
-def write_startup(folder, ready_time, bias_settle=20e-6, bias_reaches=True):
+def write_startup(folder, ready_time):
     lines = []
     for index in range(70):
         time = index * 200e-9 + 193.6e-9
@@ -193,44 +193,84 @@ def write_startup(folder, ready_time, bias_settle=20e-6, bias_reaches=True):
         residue = ideal_residue(vin, 4) + (0.0 if good else 0.05)
         lines.append(f"core {time} {vin} 0.8 {0.85 if good else 0.6} {residue}")
     (folder / "startup_core.txt").write_text("\n".join(lines) + "\n")
-    levels = {"vbp": 1.0, "vbn": 0.6, "vcp": 0.5, "vboostp": 1.2, "vboostn": 0.7, "vref_cm": 0.65}
-    (folder / "post.txt").write_text(
-        "core_ramp_end 2e-6 core_end 14e-6 bias_ramp_end 1e-3 bias_end 1.2e-3\n"
-        + " ".join(f"ref_{name} {value}" for name, value in levels.items())
-        + "\n"
-    )
-    time = np.linspace(0, 1.2e-3, 120001)
-    columns = []
-    for value in levels.values():
-        final = value if bias_reaches else 0.5 * value
-        trace = np.where(time < 1e-3 + bias_settle, 0.5 * value, final)
-        columns += [time, trace]
-    np.savetxt(folder / "startup_bias.txt", np.column_stack(columns))
+    (folder / "post.txt").write_text("core_ramp_end 2e-6 core_end 14e-6\n")
 
 
-def test_startup_takes_the_later_of_core_and_bias(tmp_path, capsys):
-    write_startup(tmp_path, ready_time=3.0e-6, bias_settle=0.5e-6)
+def test_startup_is_the_first_lasting_good_conversion_after_the_ramp(tmp_path, capsys):
+    write_startup(tmp_path, ready_time=3.0e-6)
     post.startup(tmp_path)
     out = figures(capsys.readouterr().out)
     # the first good conversion after 3 us ends at 3.1936 us, 1.1936 us after the 2 us ramp
-    assert out["core_startup_us"] == pytest.approx(1.1936, abs=0.002)
-    # a step on a 10 ns grid reads up to one grid point late
-    assert out["bias_startup_us"] == pytest.approx(0.5, abs=0.015)
     assert out["startup_us"] == pytest.approx(1.1936, abs=0.002)
     assert out["startup_reached"] == 1
-    write_startup(tmp_path, ready_time=2.5e-6, bias_settle=4e-6)
+    write_startup(tmp_path, ready_time=5.0e-6)
     post.startup(tmp_path)
     out = figures(capsys.readouterr().out)
-    assert out["startup_us"] == pytest.approx(4.0, abs=0.015)
+    assert out["startup_us"] == pytest.approx(3.1936, abs=0.002)
 
 
 def test_startup_that_never_happens_is_not_a_pass(tmp_path, capsys):
-    write_startup(tmp_path, ready_time=1.0, bias_reaches=False)
+    write_startup(tmp_path, ready_time=1.0)
     post.startup(tmp_path)
     out = figures(capsys.readouterr().out)
     assert out["startup_reached"] == 0
     # the simulated time after the ramp stands as a lower bound, far above the 10 us limit
     assert out["startup_us"] >= 12.0
+
+
+BIAS_LEVELS = {"vbp": 1.0, "vbn": 0.6, "vcp": 0.5, "vboostp": 1.2, "vboostn": 0.7, "vref_cm": 0.65}
+
+
+def write_bias_startup(folder, settle, reaches=True, copy_current=-150e-6):
+    """Each line sits at half its level until `settle` after the 1 ms ramp (a dict, line by line)."""
+    (folder / "post.txt").write_text(f"ramp_end 1e-3 end 1.2e-3 copy_supply_current {copy_current}\n")
+    time = np.linspace(0, 1.2e-3, 120001)
+    columns = []
+    for line, value in BIAS_LEVELS.items():
+        final = value if reaches else 0.5 * value
+        trace = np.where(time < 1e-3 + settle.get(line, 0.0), 0.5 * value, final)
+        columns += [time, trace, time, np.full_like(time, value)]
+    np.savetxt(folder / "bias_startup.txt", np.column_stack(columns))
+
+
+def test_bias_startup_takes_the_slowest_line_in_both_orders(tmp_path, capsys):
+    for slow, fast in (("vbp", "vref_cm"), ("vref_cm", "vbp")):
+        write_bias_startup(tmp_path, {slow: 4e-6, fast: 1e-6})
+        post.bias_startup(tmp_path)
+        out = figures(capsys.readouterr().out)
+        # a step on a 10 ns grid reads up to one grid point late
+        assert out["startup_us"] == pytest.approx(4.0, abs=0.015)
+        assert out["startup_reached"] == 1
+
+
+def test_bias_that_never_starts_is_not_a_pass(tmp_path, capsys):
+    write_bias_startup(tmp_path, {}, reaches=False)
+    post.bias_startup(tmp_path)
+    out = figures(capsys.readouterr().out)
+    assert out["startup_reached"] == 0
+    # the simulated time after the ramp stands as a lower bound, far above the 10 us limit
+    assert out["startup_us"] == pytest.approx(200.0)
+
+
+def test_bias_startup_refuses_a_copy_that_did_not_start(tmp_path):
+    # a copy that draws 2 uA is still in its zero-current state; a delivered current reads negative
+    write_bias_startup(tmp_path, {}, copy_current=-2e-6)
+    with pytest.raises(MeasureError, match="no reference"):
+        post.bias_startup(tmp_path)
+    # the sign matters: +150 uA would be current into the supply
+    write_bias_startup(tmp_path, {}, copy_current=150e-6)
+    with pytest.raises(MeasureError, match="no reference"):
+        post.bias_startup(tmp_path)
+
+
+def test_bias_startup_refuses_a_missing_or_garbled_trace(tmp_path):
+    write_bias_startup(tmp_path, {})
+    (tmp_path / "bias_startup.txt").write_text("0 1.0 0 1.0\n")
+    with pytest.raises(MeasureError, match="columns"):
+        post.bias_startup(tmp_path)
+    (tmp_path / "bias_startup.txt").unlink()
+    with pytest.raises(MeasureError, match="not written"):
+        post.bias_startup(tmp_path)
 
 
 # sampler top plates

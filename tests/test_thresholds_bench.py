@@ -6,12 +6,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "thresholds.sp"
 SUBADC = ROOT / "spice" / "subadc.sp"
-INSTANCE = re.compile(r"^X(?:ladder|c\d) .*$\n?", re.MULTILINE)
+INSTANCE = re.compile(r"^X(?:ladder|ph|c\d) .*$\n?", re.MULTILINE)
 
 
 def comparator_taps(text):
     """Reference taps of each comparator, by instance number."""
-    pattern = r"^Xc(\d) vdd \S+ clk \S+ \S+ (tap\d+) (tap\d+) t\1 comparator$"
+    pattern = r"^Xc(\d) vdd \S+ \S+ \S+ (tap\d+) (tap\d+) t\1 .*comparator$"
     return {int(k): (positive, negative) for k, positive, negative in re.findall(pattern, text, re.MULTILINE)}
 
 
@@ -26,7 +26,7 @@ def run_with_thresholds(run_ngspice, thresholds):
     for k, threshold in enumerate(thresholds, start=1):
         stand_in.append(f"bt{k} t{k} 0 v = v(vdd) * u(v(vinp{k}) - v(vinn{k}) - ({threshold + 5e-5:.6f}))")
     text, count = INSTANCE.subn("", text)
-    assert count == 7
+    assert count == 8
     title, body = text.split("\n", 1)
     return run_ngspice(title + "\n.param vdd=1.8\n" + "\n".join(stand_in) + "\n" + body)
 

@@ -38,7 +38,8 @@ simulated from their schematics.
 | cmfb | `spice/cmfb.sp` | switched-capacitor CMFB on the residue nodes | `layout/cmfb.tcl`, 748 um2 |
 | bias | `spice/bias.sp` | constant-gm core on `res_high_po` with start-up, cascode and booster levels, CMFB replica | no |
 | ladder | `spice/ladder.sp` | 16 x 1 kOhm `res_high_po` between vrefp and vrefn | no |
-| comparator | `spice/comparator.sp` | StrongARM behind two 62.8 fF sampling capacitors (ladder taps while clk is low, inputs through bootstrapped switches after it rises), own phase generator, NAND latch | no |
+| comparator | `spice/comparator.sp` | StrongARM behind two 62.8 fF sampling capacitors (ladder taps while clk is low, inputs through bootstrapped switches after it rises), NAND latch | no |
+| comparator_phases | `spice/comparator_phases.sp` | one self-timed phase generator (reset, reference, sense, hold, fire) shared by the six comparators | no |
 | encoder | `rtl/encoder.sv` | bubble correction, ones count, code register | no |
 
 ![Drawn capacitor array (left) and op-amp (right)](doc/plots/core_layout.png)
