@@ -48,7 +48,7 @@ simulated from their schematics.
 
 The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
 (capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. The
-figures below come from one clean-clone run of `.ci/run` at commit 6376e75 on 8 cores, at tt
+figures below come from one clean-clone run of `.ci/run` at commit f1f4bce on 8 cores, at tt
 (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C), with the mismatch samples at tt; that run
 writes the full table to `build/signoff/chronosettle/spec/table.md`.
 
@@ -61,25 +61,26 @@ writes the full table to `build/signoff/chronosettle/spec/table.md`.
 | Differential loop phase margin | at least 60 deg | 85.0 deg | ff | extracted core |
 | Common-mode (CMFB) loop phase margin | at least 60 deg | 79.6 deg | tt | extracted core |
 | Input-referred noise at 85 C (estimate from .noise) | at most 250 uVrms | 178 uVrms | ff | extracted core |
-| Comparator threshold error over 20 mismatch samples | at most 60 mV | 38.0 mV | tt | schematic |
-| Threshold error, input common mode at 0.80 and 0.90 V | at most 60 mV | 42.7 mV | tt, 0.90 V | schematic |
-| Comparator decision for 1 mV | at most 2 ns | 1.95 ns | ss | schematic |
-| Ladder tap disturbance while the taps are sampled | at most 5 mV | 1.08 mV | ff | schematic |
+| Comparator threshold error over 20 mismatch samples | at most 60 mV | 34.8 mV | tt | schematic |
+| Threshold error, input common mode at 0.80 and 0.90 V | at most 60 mV | 34.2 mV | tt, 0.90 V | schematic |
+| Comparator decision for 1 mV | at most 2 ns | 1.88 ns | ss | schematic |
+| Ladder tap disturbance while the taps are sampled | at most 5 mV | 1.15 mV | ff | schematic |
 | Output common mode over 10 mismatch samples | at most 20 mV | 22.1 mV, unmet | tt | extracted core |
-| Power, whole stage at 5 MS/s | at most 5.4 mW | 1.65 mW | tt | extracted core |
+| Power, whole stage at 5 MS/s | at most 5.4 mW | 1.63 mW | tt | extracted core |
 | Whole stage, wrong codes at every corner | 0 | 0 | all | extracted core |
-| Whole stage, residue error at every corner | at most 6.4 mV | 1.16 mV | ff | extracted core |
+| Whole stage, residue error at every corner | at most 6.4 mV | 1.11 mV | ff | extracted core |
 | Aperture error, 1 MHz tone | at most 13 mV | 6.6 mV | ss | extracted core |
 | Slow 64-step ramp, wrong codes | 0 | 0 | tt | extracted core |
-| Slow ramp, residue error | at most 6.4 mV | 0.38 mV | tt | extracted core |
+| Slow ramp, residue error | at most 6.4 mV | 0.39 mV | tt | extracted core |
 | Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.028 mV | tt | extracted core |
-| Start-up after the supply ramp | at most 10 us | 0.19 us | ss | extracted core |
+| Start-up after the supply ramp, stage and bias with clocks | at most 10 us | 0.19 us | ss | extracted core |
+| Start-up of the bias alone on a 1 ms ramp | at most 10 us | 0 us (within 1% at the ramp's end) | all | schematic |
 | Switches and next-stage load, largest terminal voltage | at most 1.95 V | 1.944 V | ff | extracted switches |
-| Comparator, largest terminal voltage | at most 1.95 V | 2.008 V, unmet | ff | schematic |
-| D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.028 mV (residue error 0.64 mV) | tt | extracted core |
-| SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model is not built yet | | model |
-| Model against transistors on a ramp | at most 3 mV | not measured: the model is not built yet | | model |
-| Encoder bench, reset test, routing and slack | | not measured: not built yet | | |
+| Comparator, largest terminal voltage | at most 1.95 V | 1.997 V, unmet | ff | schematic |
+| D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.020 mV | tt | extracted core |
+| SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model's parameter bench is not built yet | | model |
+| Model against transistors on a ramp | at most 3 mV | not measured: the model's parameter bench is not built yet | | model |
+| Encoder bench, reset test, routing and slack | | not measured in that run | | |
 
 The two unmet rows stand on `signoff/pending` with their figures. Each drawn block also passes its
 own configuration (zero DRC errors, LVS match, one row on the extracted block):
@@ -93,35 +94,35 @@ own configuration (zero DRC errors, LVS match, one row on the extracted block):
 
 Seven crossed corners (`signoff sim` runs of `signoff/extra/crossed.toml`, as `make crossed` does,
 with the op-amp, capacitor array, CMFB and switches extracted and the rest from the schematic) found
-three cases outside the locked corners, each listed on `signoff/pending`: the op-amp's gain at fs, 1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and
--20 C the switches' clock buffers and DAC gates reach 1.958 V (ff) and 1.976 V (ss); and at ss with
-low passives and at fs, 85 C the outer comparators' 1.4 mV systematic offset exceeds the decision
-bench's 1 mV overdrive.
+three cases outside the locked corners, each listed on `signoff/pending`: the op-amp's gain at fs,
+1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and -20 C the switches' clock buffers and DAC
+gates reach 1.958 V (ff) and 1.976 V (ss); and at ss with low passives and at fs, 85 C the outer
+comparators' 1.7 mV systematic offset exceeds the decision bench's 1 mV overdrive. The comparator
+and thresholds benches at the crossings were rerun after the comparators came to share one phase
+generator; the other crossed figures come from the runs before that change.
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
-The clean-clone run took 59 minutes of wall time and 355 minutes of CPU on 8 cores, so CI's target
-of 45 minutes is not met yet. Wall time of one run of each bench there, with the other runs beside
-it:
+The clean-clone run took 37 minutes 40 seconds of wall time and 263 minutes of CPU on 8 cores
+(31.8 minutes of simulation, 3.8 minutes for the planted faults, the rest building and testing).
+Wall time of one run of each bench there, with the other runs beside it:
 
 | Bench | Runs | One run | Time-out |
 |---|---|---|---|
-| conversion | 4 | 13 to 19 min | 60 min |
-| startup | 3 (and 3 with the planted start-up fault) | 16 min | 60 min |
-| ramp | 1 (six decks in parallel) | 15 min | 90 min |
-| gain | 14 (and 3 with the planted bias fault) | 4.4 to 4.8 min | 40 min |
-| settle | 4 | 4.8 to 5.0 min | 30 min |
-| overstress | 3 | 3.9 to 4.1 min | 15 min |
-| references | 1 | 3.6 min | 40 min |
-| sampler | 3 | 2.2 to 3.2 min | 10 min |
-| kickback | 3 | 2.7 to 2.8 min | 15 min |
-| comparator | 3 | 1.4 to 1.9 min | 10 min |
-| loop, noise | 3 each | 1.5 to 1.8 min | 10 min |
-| thresholds | 60 (20 samples at three input common modes) | 0.6 to 1.1 min | 10 min |
+| conversion | 4 | 15 to 16 min | 60 min |
+| ramp | 1 (six decks in parallel) | 13 min | 90 min |
+| startup | 3 | 12 min | 60 min |
+| gain | 14 (and 3 with the planted bias fault) | 4.3 to 4.6 min | 40 min |
+| settle | 4 | 4.4 to 4.7 min | 30 min |
+| overstress | 3 | 3.5 to 3.7 min | 15 min |
+| references | 1 | 3.3 min | 40 min |
+| sampler | 3 | 1.4 to 1.8 min | 10 min |
+| kickback | 3 | 1.5 to 1.6 min | 15 min |
+| loop, noise | 3 each | 1.4 to 1.7 min | 10 min |
+| comparator | 3 | 0.6 to 0.7 min | 10 min |
+| thresholds | 60 (20 samples at three input common modes) | 0.3 to 0.7 min | 10 min |
+| bias_startup | 3 (and 3 with the planted start-up fault) | under 0.5 min | 10 min |
 | switch_r, opamp_gain | 3 each | under 0.3 min | 10 min |
-
-The last conversion (ff at 1.7 V) and the planted faults run after everything else and leave most
-cores idle for the last 25 minutes.
 
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
 kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
