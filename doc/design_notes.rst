@@ -150,6 +150,22 @@ Encoder synthesis without the kit's Liberty
   Yosys scripts expand no environment variables, so the script links the Liberty file into the
   build folder from a shell line first.
 
+Encoder benches
+  The self-checking encoder bench first expected a bubble next to the edge of the ones to move the
+  edge and any other bubble to vanish. The majority of three moves the edge for a bubble within two
+  places of it, up for a one among the zeros and down for a zero among the ones, which is within
+  the stage's redundancy, and the reference now says so. On the cell netlist the code first came
+  one conversion late, because the bench flipped its bubble 5 ns after the decision and the
+  selects had not settled when phi2 rose. The bubble now goes in with the decision, as a
+  comparator's would.
+
+Encoder slack printed as zero
+  The flow's timing script printed OpenSTA's worst slack, which is in seconds, and the flow bench
+  rounded 1.27e-9 to 0.0000 ns at both corners. The script now converts to ns. On the routed
+  encoder the worst setup slack is 1.27 ns at the slow corner (comparator output to the code
+  register, against the 5.5 ns from the decision to phi2) and 2.2 ns to the selects (signoff sim
+  of the flow bench).
+
 Benches
 -------
 

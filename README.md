@@ -148,9 +148,11 @@ residue. `make test` is what CI runs (`.ci/run`). Three more targets are not par
 | `make layout` | draws the four core blocks into `build/layout/*.gds` (also a step of `make` and `make test`) |
 | `make plots` | redraws `doc/plots/core_layout.png` from the GDS (needs a Python with the klayout module, `$PYTHON_EXE`) |
 | `make crossed` | each block's shortest bench at seven crossed corners (`signoff/extra/crossed.toml`), outside CI |
+| `make flow` | the encoder through the kit's stock OpenROAD flow into `build/flow`, with its slack at the slow and fast corners (also a bench of `make test`) |
 
-The project needs ngspice, Yosys (with `read_slang`), Magic, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the project's sign-off command. Only a run whose last line reads
+The project needs ngspice, Yosys (with `read_slang`), Magic, Netgen, KLayout, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3.11 with `venv`,
+and `signoff`, the project's sign-off command. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. While rows or parts are still open the verdict is `SIGNOFF OPEN`, and
 each open item is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -161,8 +163,8 @@ each open item is listed with its reason in `signoff/pending`, which CI prints.
 | `spice/` | the blocks and the levels above them |
 | `layout/` | the Magic scripts that draw the core blocks, their shared procedures and the layout picture's script |
 | `benches/` | ngspice benches, their stimulus generator and the measurement code |
-| `model/` | the budget model and its device characterisation deck |
-| `rtl/`, `scripts/` | the encoder and its synthesis to a SPICE netlist |
+| `model/` | the budget model and its device characterisation deck, and the stage's real-number model |
+| `rtl/`, `scripts/`, `flow/` | the encoder, its synthesis to a SPICE netlist and its OpenROAD flow set-up |
 | `signoff/` | the whole-stage configuration, one configuration for each drawn block, the locked limits, the pending list and the crossed-corner configuration |
 | `tests/` | the project's tests, planted faults and their inputs |
 | `doc/` | the design review and the design notes |
