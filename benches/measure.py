@@ -209,3 +209,51 @@ def tone_lag(time, source, response, frequency):
     phase = (phase + math.pi) % (2.0 * math.pi) - math.pi
     # sin(w(t - d)) correlates to an angle of -w d, so the difference is w d
     return float(phase / (2.0 * math.pi * frequency))
+
+
+def back_end(codes, residues, vref, bits=8):
+    """Input estimates from the stage's codes and an ideal mid-rise back end on its residues.
+
+    The back end spans the stage's full scale, +-vref, in 2**bits steps. Codes run 0 to 6 (D = code - 3).
+    """
+    codes = np.asarray(codes)
+    residues = _finite(residues, "residues")
+    if codes.shape != residues.shape or codes.size == 0:
+        raise MeasureError("back end: codes and residues must be equal-length records")
+    if np.any((codes < 0) | (codes > 6)) or np.any(codes != np.round(codes)):
+        raise MeasureError("back end: a code lies outside 0 to 6")
+    step = 2 * vref / 2**bits
+    levels = np.clip(np.floor(residues / step), -(2 ** (bits - 1)), 2 ** (bits - 1) - 1)
+    return ((codes - 3) * vref + (levels + 0.5) * step) / 4
+
+
+def coherent_spectrum(samples, cycles, harmonics=9):
+    """SNDR, SFDR and THD in dB of a coherent record whose tone sits in bin `cycles`, with no window.
+
+    THD is the power of harmonics 2 to `harmonics`, folded into the first Nyquist zone, against the tone.
+    """
+    values = _finite(samples, "samples")
+    count = values.size
+    if count < 64:
+        raise MeasureError("spectrum: fewer than 64 samples")
+    if not 0 < cycles < count / 2 or math.gcd(int(cycles), count) != 1 or cycles != int(cycles):
+        raise MeasureError(f"spectrum: {cycles} cycles in {count} samples is not a coherent record")
+    power = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    power = power[1:]
+    tone = power[cycles - 1]
+    if tone <= 0 or tone < power.max():
+        raise MeasureError("spectrum: the tone is not the largest line")
+    rest = power.sum() - tone
+    spur = np.delete(power, cycles - 1).max()
+    bins = set()
+    for order in range(2, harmonics + 1):
+        folded = (order * cycles) % count
+        folded = min(folded, count - folded)
+        if folded:
+            bins.add(folded)
+    harmonic = sum(power[index - 1] for index in bins)
+    return (
+        10 * math.log10(tone / rest),
+        10 * math.log10(tone / spur),
+        10 * math.log10(max(harmonic, 1e-300) / tone),
+    )

@@ -417,6 +417,27 @@ Comparator decision at ss with low passives and at fs, 85 C
   seven crossings, outside CI) the offset there is 1.7 mV and the other five crossings decide in
   1.02 to 1.76 ns.
 
+Stage model
+-----------
+
+The real-number model (model/stage_model.sv) runs in Icarus. The model bench (benches/model.py)
+takes its parameters at the run's corner from the op-amp gain, loop, noise, thresholds and settle
+benches and from an AC run of the extracted capacitor array (benches/cap_values.sp). The figures
+below come from ``signoff sim`` runs of that bench at tt, ss and ff.
+
+Residue read one conversion late
+  The model's bench printed the held residue in the same time step as phi2e's falling edge, before
+  the model's own process had updated it, so every residue belonged to the conversion before. The
+  bench now prints 1 ns after the edge. SNDR 60.6 dB at tt and agreement with the transistors
+  within 0.19 mV followed.
+
+Planted fault for the model
+  The slip tried first drew the vcn diode 15 um wide for 1.5 um. The op-amp's gain fell below
+  10 dB at mid swing, but the amplify operating point of the loop and noise benches moved past
+  their 20 mV check, so the model bench could not take its GBW and stopped with no figure, which is
+  no catch. Widths of 5 to 11 um give 44 to 55 dB at tt, and from 7 um the gain bench's servo no
+  longer settles at ff. The fault is not planted yet and stays listed.
+
 Budget model
 ------------
 
