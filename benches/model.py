@@ -27,9 +27,9 @@ SOURCES = [BENCHES / "model_tb.sv", ROOT / "model" / "stage_model.sv", ROOT / "r
 
 # 16 static conversions at -0.75 to +0.75 V, each 50 mV from the nearest threshold
 RAMP_LEVELS = [-0.75 + 0.1 * step for step in range(16)]
-# four decks of four conversions in parallel, each after its own two warm-up conversions
-RAMP_PARTS = 4
-RAMP_SIZE = 4
+# one deck, after two warm-up conversions
+RAMP_PARTS = 1
+RAMP_SIZE = 16
 WARMUP = 2
 PERIOD = 200e-9
 TONE_SAMPLES = 1024
@@ -188,7 +188,9 @@ def main():
         for part in range(RAMP_PARTS):
             levels = RAMP_LEVELS[part * RAMP_SIZE : (part + 1) * RAMP_SIZE]
             jobs.append((folder / f"ramp{part}", ramp_deck(header, netlist, kit_cells, input_sources(static_levels(levels)), len(levels))))
-        run_all(jobs)
+        # one deck at a time, so that the bench holds one core and one deck's memory as signoff expects
+        for job in jobs:
+            run_all([job])
 
         arguments = [f"+{name}={value:.9g}" for name, value in parameters(folder, temperature).items()]
         for argument in arguments:

@@ -431,6 +431,18 @@ Residue read one conversion late
   bench now prints 1 ns after the edge. SNDR 60.6 dB at tt and agreement with the transistors
   within 0.19 mV followed.
 
+Model bench killed for memory
+  The first model bench ran its seven decks at once, four of them whole-stage ramp parts of about
+  1.1 GB each. In the clean-clone CI run its three corners started beside the four conversion
+  decks and the six ramp decks, and the kernel killed ngspice for memory (23 GB, no swap), so the
+  tt and ss runs gave no figure. The bench now runs one deck at a time, the transistor ramp as one
+  16-conversion deck, and holds one core and one deck's memory as signoff expects.
+
+Planted faults in series
+  With a third planted fault the fault runs shared the cores three ways, and the bias-slip fault's
+  three gain runs went two and then one, 8.5 minutes in all. That fault now aims at the gain error
+  row at ff and 1.7 V, one run, where it prints 12% against 0.4%.
+
 Planted fault for the model
   The slip tried first drew the vcn diode 15 um wide for 1.5 um. The op-amp's gain fell below
   10 dB at mid swing, but the amplify operating point of the loop and noise benches moved past
