@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/chronosettle.toml
 
-.PHONY: all venv budget encoder layout pairs plots ramp crossed flow test pytest signoff clean
+.PHONY: all venv budget encoder layout pairs plots ramp crossed flow datasheet test pytest signoff clean
 
 all: budget encoder ramp
 
@@ -96,6 +96,10 @@ crossed: budget encoder layout
 	    > build/crossed.$$corner.log 2>&1 & \
 	done; wait
 	grep -h "^[a-z_0-9]* [a-z_0-9]*:" build/crossed.*.log
+
+# the datasheet's curves, from the run folders of the last signoff run
+datasheet:
+	$(PY) scripts/datasheet_plots.py
 
 # encoder through the stock OpenROAD flow, as the flow bench runs it
 flow:

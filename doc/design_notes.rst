@@ -438,10 +438,16 @@ Model bench killed for memory
   tt and ss runs gave no figure. The bench now runs one deck at a time, the transistor ramp as one
   16-conversion deck, and holds one core and one deck's memory as signoff expects.
 
+CI at 50 minutes with the model bench
+  The model bench runs at three corners, about 14 minutes of CPU each, and its row comes early in
+  the specification's order, so its runs start with the conversions and the ramp at 12 minutes and
+  the ff 1.7 V conversion starts only at 30 minutes. The clean-clone run at 06e58f2 took 50.5
+  minutes against 37.7 at f1f4bce. Not mended yet.
+
 Planted faults in series
   With a third planted fault the fault runs shared the cores three ways, and the bias-slip fault's
   three gain runs went two and then one, 8.5 minutes in all. That fault now aims at the gain error
-  row at ff and 1.7 V, one run, where it prints 12% against 0.4%.
+  row at ff and 1.7 V, one run, where it prints 11.3% against 0.4% (signoff sim with the patch).
 
 Planted fault for the model
   The slip tried first drew the vcn diode 15 um wide for 1.5 um. The op-amp's gain fell below

@@ -5,7 +5,8 @@ bioimpedance-spectroscopy patch. It is a 2.5-bit multiplying DAC (MDAC) with a r
 a 1.6 Vpp differential full scale, built on SKY130 for 1.7 to 1.9 V and -20 to 85 C. The stage
 samples its input on a bottom-plate sampled capacitor array, resolves it to seven levels with six
 comparators, subtracts the matching DAC level and amplifies the remainder by four for the 8-bit back
-end.
+end. `doc/datasheet.rst` describes the stage for integration: pins, clocking, operating conditions
+and every result with the run that made it.
 
 ```
             phi1 phi1e phi2 (bench clocks)     vrefp vrefn vcmi vcm
@@ -48,7 +49,7 @@ simulated from their schematics.
 
 The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
 (capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. The
-figures below come from one clean-clone run of `.ci/run` at commit f1f4bce on 8 cores, at tt
+figures below come from one clean-clone run of `.ci/run` at commit 06e58f2 on 8 cores, at tt
 (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C), with the mismatch samples at tt; that run
 writes the full table to `build/signoff/chronosettle/spec/table.md`.
 
@@ -78,9 +79,12 @@ writes the full table to `build/signoff/chronosettle/spec/table.md`.
 | Switches and next-stage load, largest terminal voltage | at most 1.95 V | 1.944 V | ff | extracted switches |
 | Comparator, largest terminal voltage | at most 1.95 V | 1.997 V, unmet | ff | schematic |
 | D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.020 mV | tt | extracted core |
-| SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end | at least 56 dB | not measured: the model's parameter bench is not built yet | | model |
-| Model against transistors on a ramp | at most 3 mV | not measured: the model's parameter bench is not built yet | | model |
-| Encoder bench, reset test, routing and slack | | not measured in that run | | |
+| SNDR, 1 MHz at -1 dBFS, ideal 8-bit back end (SFDR 78.0 dB, THD -80.4 dB) | at least 56 dB | 60.5 dB (stretch 59 dB met) | ff | model |
+| Model against transistors on a 16-step ramp | at most 3 mV | 0.42 mV | ff | model and extracted core |
+| Encoder bench around the model, failed checks (RTL and cell netlist) | 0 | 0 | | RTL, cell netlist |
+| Encoder outputs unknown after reset in Icarus | 0 | 0 | | RTL, cell netlist |
+| Encoder routing violations, stock OpenROAD flow | 0 | 0 | | routed encoder |
+| Encoder worst setup and hold slack, 5% derate | at least 0 ns | setup 1.27 ns, hold 20.4 ns | slow, fast libraries | routed encoder |
 
 The two unmet rows stand on `signoff/pending` with their figures. Each drawn block also passes its
 own configuration (zero DRC errors, LVS match, one row on the extracted block):
@@ -103,25 +107,30 @@ generator; the other crossed figures come from the runs before that change.
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
-The clean-clone run took 37 minutes 40 seconds of wall time and 263 minutes of CPU on 8 cores
-(31.8 minutes of simulation, 3.8 minutes for the planted faults, the rest building and testing).
-Wall time of one run of each bench there, with the other runs beside it:
+The clean-clone run took 50 minutes 31 seconds of wall time and 331 minutes of CPU on 8 cores (43
+minutes of simulation, 5.3 minutes for the three planted faults, the rest building and testing),
+over CI's target of 45 minutes. The run at f1f4bce, before the model bench and the encoder's flow
+were added, took 37 minutes 40 seconds. Wall time of one run of each bench at 06e58f2, with the
+other runs beside it:
 
 | Bench | Runs | One run | Time-out |
 |---|---|---|---|
-| conversion | 4 | 15 to 16 min | 60 min |
+| model | 3 (seven decks one after another) | 18 to 19 min | 60 min |
+| conversion | 4 | 13 to 17 min | 60 min |
 | ramp | 1 (six decks in parallel) | 13 min | 90 min |
-| startup | 3 | 12 min | 60 min |
-| gain | 14 (and 3 with the planted bias fault) | 4.3 to 4.6 min | 40 min |
-| settle | 4 | 4.4 to 4.7 min | 30 min |
-| overstress | 3 | 3.5 to 3.7 min | 15 min |
-| references | 1 | 3.3 min | 40 min |
-| sampler | 3 | 1.4 to 1.8 min | 10 min |
-| kickback | 3 | 1.5 to 1.6 min | 15 min |
-| loop, noise | 3 each | 1.4 to 1.7 min | 10 min |
-| comparator | 3 | 0.6 to 0.7 min | 10 min |
-| thresholds | 60 (20 samples at three input common modes) | 0.3 to 0.7 min | 10 min |
+| startup | 3 | 8 to 13 min | 60 min |
+| gain | 14 (and 1 with the planted bias fault) | 4.6 to 5.4 min | 40 min |
+| settle | 4 | 4.6 to 5.5 min | 30 min |
+| overstress | 3 | 4.3 to 4.5 min | 15 min |
+| references | 1 | 3.6 min | 40 min |
+| flow | 1 (no corners) | 2.7 min | 15 min |
+| sampler | 3 | 1.9 to 2.3 min | 10 min |
+| kickback | 3 | 2.0 min | 15 min |
+| loop, noise | 3 each | 1.6 to 2.0 min | 10 min |
+| comparator | 3 | 0.9 min | 10 min |
+| thresholds | 60 (20 samples at three input common modes) | 0.4 to 0.6 min | 10 min |
 | bias_startup | 3 (and 3 with the planted start-up fault) | under 0.5 min | 10 min |
+| encoder_tb | 1 (no corners, and 1 with the planted logic fault) | under 0.5 min | 10 min |
 | switch_r, opamp_gain | 3 each | under 0.3 min | 10 min |
 
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
@@ -130,6 +139,18 @@ parasitics scaling as (0.175/Veff)^2 with coefficients fitted by `make` from ngs
 `nfet_01v8` and `pfet_01v8`. Its Vsig is half of the 0.866 V step that the settle bench measures
 at ss. At ss it picks V'eff = 0.14 V and 139 uA per input device within 1.0 mA at ff, and predicts
 27.2 ns of settling. The settle bench prints that prediction beside its own figure.
+
+The real-number model (`model/stage_model.sv`, run in Icarus) follows the stage's equations: the
+sampled input with its kT/C noise, six thresholds with their offsets, the DAC levels from the
+capacitor values, and the amplify phase as slewing and then linear settling, with the op-amp's DC
+gain, GBW and output noise. The model bench (`benches/model.py`) takes those parameters at each
+corner from the op-amp gain, loop, noise, thresholds and settle decks and an AC run of the
+extracted capacitor array. It compares the model's held residue with a 16-conversion transistor
+ramp that it runs itself, and gives SNDR on a 1024-sample coherent tone at 1.001 MHz with an ideal
+8-bit back end. The encoder has a self-checking bench around the model and an Icarus reset test,
+both on its RTL and on its cell netlist (`benches/encoder_tb.py`), and it goes through the kit's
+stock OpenROAD flow (`scripts/encoder_flow.py` with `flow/encoder/`), timed at the slow (1.60 V,
+100 C) and fast (1.95 V, -40 C) libraries with a 5% derate.
 
 ## Building and testing
 
@@ -141,13 +162,14 @@ make test     # the project's own tests, then `signoff run` on each configuratio
 ```
 
 `make` prints the budget model's op-amp point and each of the 64 ramp conversions with its code and
-residue. `make test` is what CI runs (`.ci/run`). Three more targets are not part of CI:
+residue. `make test` is what CI runs (`.ci/run`). Five more targets are not part of CI:
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws the four core blocks into `build/layout/*.gds` (also a step of `make` and `make test`) |
 | `make plots` | redraws `doc/plots/core_layout.png` from the GDS (needs a Python with the klayout module, `$PYTHON_EXE`) |
 | `make crossed` | each block's shortest bench at seven crossed corners (`signoff/extra/crossed.toml`), outside CI |
+| `make datasheet` | redraws the datasheet's curves in `doc/plots/` from the run folders that `make test` leaves |
 | `make flow` | the encoder through the kit's stock OpenROAD flow into `build/flow`, with its slack at the slow and fast corners (also a bench of `make test`) |
 
 The project needs ngspice, Yosys (with `read_slang`), Magic, Netgen, KLayout, Icarus Verilog,
@@ -167,4 +189,4 @@ each open item is listed with its reason in `signoff/pending`, which CI prints.
 | `rtl/`, `scripts/`, `flow/` | the encoder, its synthesis to a SPICE netlist and its OpenROAD flow set-up |
 | `signoff/` | the whole-stage configuration, one configuration for each drawn block, the locked limits, the pending list and the crossed-corner configuration |
 | `tests/` | the project's tests, planted faults and their inputs |
-| `doc/` | the design review and the design notes |
+| `doc/` | the datasheet and its curves, the design review and the design notes |
