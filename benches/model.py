@@ -19,19 +19,14 @@ import measure  # noqa: E402
 import post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from ramp import deck as ramp_deck  # noqa: E402
-from ramp import environment, flatten, input_sources, records, run_all  # noqa: E402
+from ramp import environment, flatten, input_sources, records, run_all, static_levels  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SOURCES = [BENCHES / "model_tb.sv", ROOT / "model" / "stage_model.sv", ROOT / "rtl" / "encoder.sv"]
 
-# 16 static conversions at -0.75 to +0.75 V, each 50 mV from the nearest threshold
+# 16 static conversions at -0.75 to +0.75 V, each 50 mV from the nearest threshold, in one deck
 RAMP_LEVELS = [-0.75 + 0.1 * step for step in range(16)]
-# one deck, after two warm-up conversions
-RAMP_PARTS = 1
-RAMP_SIZE = 16
-WARMUP = 2
-PERIOD = 200e-9
 TONE_SAMPLES = 1024
 TONE_CYCLES = 205
 TONE_AMPLITUDE = 0.8 * 10 ** (-1 / 20)
@@ -39,16 +34,6 @@ VREF = 0.8
 K_BOLTZMANN = 1.380649e-23
 # the settle deck's large step starts when phi2 rises at 500 ns
 SLEW_WINDOW = (500e-9, 530e-9)
-
-
-def static_levels(levels):
-    """Input points holding each level through one conversion, after two warm-up conversions."""
-    held = [levels[0]] * WARMUP + list(levels)
-    points = [(0.0, held[0])]
-    for index in range(1, len(held)):
-        edge = index * PERIOD - 50e-9
-        points += [(edge, held[index - 1]), (edge + 2e-9, held[index])]
-    return points
 
 
 def block_deck(name, header, netlist, edits=()):
@@ -184,10 +169,8 @@ def main():
             (folder / "thresholds", block_deck("thresholds.sp", header, netlist)),
             (folder / "caps", block_deck("cap_values.sp", header, netlist)),
             (folder / "slew", block_deck("settle.sp", header, netlist, slew_edits)),
+            (folder / "ramp", ramp_deck(header, netlist, kit_cells, input_sources(static_levels(RAMP_LEVELS)), len(RAMP_LEVELS))),
         ]
-        for part in range(RAMP_PARTS):
-            levels = RAMP_LEVELS[part * RAMP_SIZE : (part + 1) * RAMP_SIZE]
-            jobs.append((folder / f"ramp{part}", ramp_deck(header, netlist, kit_cells, input_sources(static_levels(levels)), len(levels))))
         # one deck at a time, so that the bench holds one core and one deck's memory as signoff expects
         for job in jobs:
             run_all([job])
@@ -196,9 +179,7 @@ def main():
         for argument in arguments:
             print(f"model parameter {argument[1:]}")
 
-        transistors = []
-        for part in range(RAMP_PARTS):
-            transistors += records(folder / f"ramp{part}", vdd)
+        transistors = records(folder / "ramp", vdd)
         if len(transistors) != len(RAMP_LEVELS):
             raise MeasureError(f"{len(transistors)} ramp conversions, expected {len(RAMP_LEVELS)}")
         inputs = folder / "ramp_inputs.txt"

@@ -62,13 +62,18 @@ def ramp_points(first, count):
     return [(0.0, level(first)), (start, level(first)), (stop, level(first) + count * 2 * FULL_SCALE / STEPS)]
 
 
-def static_points(steps):
-    levels = [level(steps[0])] * WARMUP + [level(step) for step in steps]
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
+def static_levels(levels):
+    """Input points holding each level through one conversion, after the warm-up conversions."""
+    held = [levels[0]] * WARMUP + list(levels)
+    points = [(0.0, held[0])]
+    for index in range(1, len(held)):
         edge = index * PERIOD - 50e-9
-        points += [(edge, levels[index - 1]), (edge + 2e-9, levels[index])]
+        points += [(edge, held[index - 1]), (edge + 2e-9, held[index])]
     return points
+
+
+def static_points(steps):
+    return static_levels([level(step) for step in steps])
 
 
 def deck(header, netlist, kit_cells, sources, judged, tight=False, reference_ohms=None):

@@ -144,7 +144,7 @@ def test_slew_rate_is_the_steepest_slope_of_the_step(tmp_path):
 
 
 def test_static_levels_hold_each_level_through_its_conversion():
-    points = model.static_levels([0.1, 0.2])
+    points = model.static_levels([0.1, 0.2])  # from ramp.py
     # two warm-up conversions at the first level, then one at each
     assert points[0] == (0.0, 0.1)
     assert points[-1][1] == 0.2
