@@ -19,9 +19,13 @@ ikick xref.pg 0 pwl(0 0 0.9m 0 0.901m 2u 0.92m 2u 0.921m 0)
 
 .control
 set num_threads=1
+* 20 ns steps throughout: a start-up that keeps pulling on the running core cycles at about 150 ns,
+* which 1 us steps step over. Only the last 0.3 ms is stored.
 save v(vbp) v(vbn) v(vcp) v(vboostp) v(vboostn) v(vref_cm)
-+ v(rvbp) v(rvbn) v(rvcp) v(rvboostp) v(rvboostn) v(rvref_cm) i(vsupr)
-tran 100n 1.2m 0 1u
++ v(rvbp) v(rvbn) v(rvcp) v(rvboostp) v(rvboostn) v(rvref_cm) i(vsupr) v(xbias.kick)
+tran 20n 1.2m 0.9m 20n
+* start-up pull gate over the last 0.1 ms, which tells that the start-up has let go of the core
+meas tran kick_v max v(xbias.kick) from=1.1e-3 to=1.2e-3
 * supply current of the started copy at the end, which tells that the pulse started it
 meas tran copy_supply_current find i(vsupr) at=1.19e-3
 wrdata bias_startup.txt v(vbp) v(rvbp) v(vbn) v(rvbn) v(vcp) v(rvcp) v(vboostp) v(rvboostp) v(vboostn) v(rvboostn) v(vref_cm) v(rvref_cm)

@@ -251,10 +251,16 @@ def bias_startup(folder):
         raise MeasureError(f"the bench-started copy draws {copy_current * 1e6:.2f} uA, so it is no reference")
     lines = ("vbp", "vbn", "vcp", "vboostp", "vboostn", "vref_cm")
     trace = read_table(folder / "bias_startup.txt", 4 * len(lines))
-    started, worst = True, 0.0
+    # a steady generator holds every line still over the second half of the hold after the ramp
+    hold_start = 0.5 * (values["ramp_end"] + values["end"])
+    started, worst, swing = True, 0.0, 0.0
     for index, line in enumerate(lines):
         time, value = trace[:, 4 * index], trace[:, 4 * index + 1]
         reference = trace[-1, 4 * index + 3]
+        held = time >= hold_start
+        if held.sum() < 3:
+            raise MeasureError(f"bias_startup.txt: fewer than three points after {hold_start * 1e3:.3f} ms")
+        swing = max(swing, float(np.ptp(value[held])))
         try:
             seconds = measure.settle_time(time, value, values["ramp_end"], 0.01 * abs(reference), final=reference)
         except MeasureError as error:
@@ -264,6 +270,7 @@ def bias_startup(folder):
     # a generator that never started prints the simulated time after the ramp, a lower bound
     print(f"startup_reached = {int(started)}")
     print(f"startup_us = {worst * 1e6:.3f}")
+    print(f"line_swing_mv = {swing * 1e3:.4f}")
 
 
 def sampler(folder):

@@ -221,14 +221,19 @@ def test_startup_that_never_happens_is_not_a_pass(tmp_path, capsys):
 BIAS_LEVELS = {"vbp": 1.0, "vbn": 0.6, "vcp": 0.5, "vboostp": 1.2, "vboostn": 0.7, "vref_cm": 0.65}
 
 
-def write_bias_startup(folder, settle, reaches=True, copy_current=-150e-6):
-    """Each line sits at half its level until `settle` after the 1 ms ramp (a dict, line by line)."""
+def write_bias_startup(folder, settle, reaches=True, copy_current=-150e-6, cycles=None):
+    """Each line sits at half its level until `settle` after the 1 ms ramp (a dict, line by line).
+
+    `cycles` gives a line a 160 ns sine of the given amplitude up to the given time.
+    """
     (folder / "post.txt").write_text(f"ramp_end 1e-3 end 1.2e-3 copy_supply_current {copy_current}\n")
     time = np.linspace(0, 1.2e-3, 120001)
     columns = []
     for line, value in BIAS_LEVELS.items():
         final = value if reaches else 0.5 * value
         trace = np.where(time < 1e-3 + settle.get(line, 0.0), 0.5 * value, final)
+        amplitude, until = (cycles or {}).get(line, (0.0, 0.0))
+        trace = trace + np.where(time < until, amplitude * np.sin(2 * np.pi * time / 160e-9), 0.0)
         columns += [time, trace, time, np.full_like(time, value)]
     np.savetxt(folder / "bias_startup.txt", np.column_stack(columns))
 
@@ -260,6 +265,40 @@ def test_bias_startup_refuses_a_copy_that_did_not_start(tmp_path):
     # the sign matters: +150 uA would be current into the supply
     write_bias_startup(tmp_path, {}, copy_current=150e-6)
     with pytest.raises(MeasureError, match="no reference"):
+        post.bias_startup(tmp_path)
+
+
+def test_bias_line_swing_takes_the_largest_peak_to_peak_in_both_orders(tmp_path, capsys):
+    for large, small in (("vref_cm", "vcp"), ("vcp", "vref_cm")):
+        write_bias_startup(tmp_path, {}, cycles={large: (5e-3, 2e-3), small: (2e-3, 2e-3)})
+        post.bias_startup(tmp_path)
+        out = figures(capsys.readouterr().out)
+        # a 5 mV sine swings 10 mV peak to peak
+        assert out["line_swing_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_bias_line_swing_counts_only_the_second_half_of_the_hold(tmp_path, capsys):
+    # a cycle that dies out 0.05 ms after the ramp leaves the held window still
+    write_bias_startup(tmp_path, {}, cycles={"vbn": (5e-3, 1.05e-3)})
+    post.bias_startup(tmp_path)
+    out = figures(capsys.readouterr().out)
+    assert out["line_swing_mv"] == pytest.approx(0.0, abs=1e-9)
+    # one that lasts to 1.15 ms is seen from 1.1 ms on
+    write_bias_startup(tmp_path, {}, cycles={"vbn": (5e-3, 1.15e-3)})
+    post.bias_startup(tmp_path)
+    out = figures(capsys.readouterr().out)
+    assert out["line_swing_mv"] == pytest.approx(10.0, rel=1e-3)
+    # a 7 mV cycle on the 0.6 V line up to the end never stays within 1%
+    write_bias_startup(tmp_path, {}, cycles={"vbn": (7e-3, 1.3e-3)})
+    post.bias_startup(tmp_path)
+    out = figures(capsys.readouterr().out)
+    assert out["startup_us"] > 190.0
+
+
+def test_bias_startup_refuses_a_trace_that_ends_before_the_hold(tmp_path):
+    write_bias_startup(tmp_path, {})
+    (tmp_path / "post.txt").write_text("ramp_end 1e-3 end 2.6e-3 copy_supply_current -150e-6\n")
+    with pytest.raises(MeasureError, match="fewer than three points"):
         post.bias_startup(tmp_path)
 
 
