@@ -87,7 +87,7 @@ signoff: budget encoder layout
 
 # crossed corners, outside CI: each block's shortest bench at the crossings of the ranges
 CROSSED := ss_cold_lowrc ss_hot_low ss_cold_high ff_hot_low_highrc ff_cold_high sf_cold fs_hot
-CROSSED_BENCHES := opamp_gain cap_ratio cmfb_block switch_r comparator thresholds settle overstress
+CROSSED_BENCHES := opamp_gain cap_ratio cmfb_block switch_r comparator thresholds settle overstress bias_startup
 
 crossed: budget encoder layout
 	mkdir -p build/crossed

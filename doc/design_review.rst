@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it and who worked concrete cases by hand. Each
 finding below was fixed in the plan before design started, and each names the run or test that now
 covers it. A second reading of the plan added findings 14 to 16, a review of the first cut's
-netlists and waveforms added findings 17 to 28, and the change of comparator added finding 29.
+netlists and waveforms added findings 17 to 28, the change of comparator added finding 29, the CI
+time finding 30 and a start-up run at the top supply and -20 C finding 31.
 Where the covering run is not built yet, or the row is not met, the finding stays on
 ``signoff/pending``.
 
@@ -245,3 +246,8 @@ Where the covering run is not built yet, or the row is not met, the finding stay
        and stays listed.
      - ``comparator_decision``, ``threshold_error``, ``ladder_kickback``, ``comparator_overstress``,
        ``bias_startup``, the planted start-up fault, and the CI time in the README
+   * - 31
+     - At ss, 1.9 V, -20 C the bias start-up stayed partly on and cycled the core at about 150 ns.
+     - major
+     - The start-up sense is a half-width copy of the core's diode device.
+     - ``bias_startup_range``, ``bias_startup_release``, ``bias_line_swing``

@@ -11,9 +11,12 @@ xcorer rtop vss vss sky130_fd_pr__res_high_po_0p35 l=5.7 $ about 6.6 kOhm, sets 
 
 * start-up
 * kick rises with the supply while the core is off and pulls pg down through start_pull.
-* Once nb is up, start_sense holds kick low. Without start_pull the core stays at zero current.
-xstart_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, under 1 uA
-xstart_sense kick nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks start_load easily
+* Without start_pull the core stays at zero current. start_sense is coren1 at half width, so
+* the running core gives it 3 to 7 uA against start_load's 0.8 uA at most, and kick stays
+* within 15 mV of vss at every corner. A weaker sense leaves start_pull partly on at 1.9 V and
+* -20 C, and the loop that it closes through the core then cycles.
+xstart_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, 0.4 to 0.8 uA
+xstart_sense kick nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of coren1, tracks its threshold
 xstart_pull pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enough to lift the core out of zero
 
 * vbn and vboostn, the level of the op-amp folding nodes
