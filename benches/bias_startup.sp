@@ -2,8 +2,7 @@ chronosettle bias_startup: the bias generator alone on a 1 ms supply ramp, again
 * The generator under test has only its own start-up circuit. The reference copy is the same cell on
 * a supply of its own with the same ramp; a bench current pulse out of its PMOS gate line near the
 * end of the ramp lifts it out of the zero-current state. Its constant-gm core holds itself once
-* started, so at the end the copy sits at the generator's working point whatever the start-up
-* circuit does, and the generator under test must reach the same levels by itself.
+* started, so the copy shows the working point that the generator under test must reach by itself.
 
 * Supplies: 1 ms ramps behind 0.2 Ohm each
 vsup vddsrc 0 pwl(0 0 1m {vdd})

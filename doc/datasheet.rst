@@ -107,7 +107,7 @@ Results
 -------
 
 Every row below comes from one clean-clone run of the project's CI (``.ci/run``, which runs
-``signoff run`` on signoff/chronosettle.toml) at commit 06e58f2. Corner names the worst one, with
+``signoff run`` on signoff/chronosettle.toml) at commit 89fa3aa. Corner names the worst one, with
 its supply or sample where the row sets them. Source says what was simulated: the MDAC core's
 switches, capacitor array, op-amp and CMFB from their extracted layouts (capacitance only) with the
 rest from the schematic, or the real-number model, whose parameters come from block runs of the
@@ -204,7 +204,7 @@ figures.
      - extracted core
    * - Bias generator and stage start-up after the supply ramp
      - at most 10 us
-     - 0.194 us
+     - 0.394 us
      - ss
      - extracted core
    * - Largest sampled-residue difference between the model and the transistors on a ramp
@@ -351,6 +351,21 @@ figures.
      - at most 10 us
      - 0 us
      - tt
+     - schematic
+   * - Bias generator alone on a 1 ms supply ramp at 1.7 and 1.9 V, -20 and 85 C: every bias line within 1% of a copy that the bench starts
+     - at most 10 us
+     - 0 us
+     - tt, 1.7 V, -20 C
+     - schematic
+   * - Bias generator alone, last 0.1 ms of the 0.2 ms after the 1 ms ramp at 1.7 and 1.9 V, -20 and 85 C: highest gate voltage of the start-up pull device
+     - at most 0.1 V
+     - 0.0106 V
+     - ff, 1.9 V, 85 C
+     - schematic
+   * - Bias generator alone, last 0.1 ms of the 0.2 ms after the 1 ms ramp at 1.7 and 1.9 V, -20 and 85 C: largest peak-to-peak of any bias line
+     - at most 1 mV
+     - 0 mV
+     - tt, 1.7 V, -20 C
      - schematic
    * - Residue common mode against vcm at the end of amplify, worst conversion, over the fixed-seed mismatch run
      - at most 20 mV

@@ -49,7 +49,7 @@ simulated from their schematics.
 
 The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
 (capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. The
-figures below come from one clean-clone run of `.ci/run` at commit 06e58f2 on 8 cores, at tt
+figures below come from one clean-clone run of `.ci/run` at commit 89fa3aa on 8 cores, at tt
 (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C), with the mismatch samples at tt; that run
 writes the full table to `build/signoff/chronosettle/spec/table.md`.
 
@@ -74,8 +74,11 @@ writes the full table to `build/signoff/chronosettle/spec/table.md`.
 | Slow 64-step ramp, wrong codes | 0 | 0 | tt | extracted core |
 | Slow ramp, residue error | at most 6.4 mV | 0.39 mV | tt | extracted core |
 | Held residue change with tolerances tightened tenfold | at most 0.16 mV | 0.028 mV | tt | extracted core |
-| Start-up after the supply ramp, stage and bias with clocks | at most 10 us | 0.19 us | ss | extracted core |
+| Start-up after the supply ramp, stage and bias with clocks | at most 10 us | 0.39 us | ss | extracted core |
 | Start-up of the bias alone on a 1 ms ramp | at most 10 us | 0 us (within 1% at the ramp's end) | all | schematic |
+| Bias alone at 1.7 and 1.9 V, -20 and 85 C: start-up | at most 10 us | 0 us | all | schematic |
+| Bias alone at 1.7 and 1.9 V, -20 and 85 C: start-up pull gate after start | at most 0.1 V | 10.6 mV | ff, 1.9 V, 85 C | schematic |
+| Bias alone at 1.7 and 1.9 V, -20 and 85 C: bias line swing after start | at most 1 mV | 0 mV | all | schematic |
 | Switches and next-stage load, largest terminal voltage | at most 1.95 V | 1.944 V | ff | extracted switches |
 | Comparator, largest terminal voltage | at most 1.95 V | 1.997 V, unmet | ff | schematic |
 | D = +-3 residue error, 10 Ohm against near-zero reference sources | at most 0.5 mV | 0.020 mV | tt | extracted core |
@@ -97,41 +100,46 @@ own configuration (zero DRC errors, LVS match, one row on the extracted block):
 | `signoff/switches.toml` | input switch omega R C dR/R at 1 MHz | at most 3e-4 | 1.49e-4 | ss |
 
 Seven crossed corners (`signoff sim` runs of `signoff/extra/crossed.toml`, as `make crossed` does,
-with the op-amp, capacitor array, CMFB and switches extracted and the rest from the schematic) found
-three cases outside the locked corners, each listed on `signoff/pending`: the op-amp's gain at fs,
+with the op-amp, capacitor array, CMFB and switches extracted and the rest from the schematic) run
+the shortest bench of each block there: `opamp_gain`, `cap_ratio`, `cmfb_block`, `switch_r`,
+`comparator`, `thresholds`, `settle`, `overstress` and `bias_startup`. They found three cases
+outside the locked corners, each listed on `signoff/pending`: the op-amp's gain at fs,
 1.7 V, 85 C is 65.7 dB at the swing ends; at 1.9 V and -20 C the switches' clock buffers and DAC
 gates reach 1.958 V (ff) and 1.976 V (ss); and at ss with low passives and at fs, 85 C the outer
 comparators' 1.7 mV systematic offset exceeds the decision bench's 1 mV overdrive. The comparator
 and thresholds benches at the crossings were rerun after the comparators came to share one phase
-generator; the other crossed figures come from the runs before that change.
+generator. After the bias start-up was mended, `bias_startup` ran at all seven crossings (the
+start-up lets go of the core and no bias line moves after the ramp), and `opamp_gain`,
+`cmfb_block` and `settle` were rerun at the two crossings with 1.9 V and -20 C, the only ones where
+the bias lines moved. The other crossed figures come from the runs before those changes.
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
-The clean-clone run took 50 minutes 31 seconds of wall time and 331 minutes of CPU on 8 cores (43
-minutes of simulation, 5.3 minutes for the three planted faults, the rest building and testing),
-over CI's target of 45 minutes. The run at f1f4bce, before the model bench and the encoder's flow
-were added, took 37 minutes 40 seconds. Wall time of one run of each bench at 06e58f2, with the
-other runs beside it:
+The clean-clone run took 30 minutes 19 seconds of wall time on 8 cores (26.6 minutes of simulation
+and 2.4 minutes for the three planted faults, the rest building and testing). Its CPU time was not
+recorded. Its benches ran faster than in the run at 06e58f2, which took 50 minutes 31 seconds, the
+unchanged conversion decks among them, so part of that drop comes from the machine. Wall time of
+one run of each bench at 89fa3aa, with the other runs beside it:
 
 | Bench | Runs | One run | Time-out |
 |---|---|---|---|
-| model | 3 (seven decks one after another) | 18 to 19 min | 60 min |
-| conversion | 4 | 13 to 17 min | 60 min |
-| ramp | 1 (six decks in parallel) | 13 min | 90 min |
-| startup | 3 | 8 to 13 min | 60 min |
-| gain | 14 (and 1 with the planted bias fault) | 4.6 to 5.4 min | 40 min |
-| settle | 4 | 4.6 to 5.5 min | 30 min |
-| overstress | 3 | 4.3 to 4.5 min | 15 min |
-| references | 1 | 3.6 min | 40 min |
-| flow | 1 (no corners) | 2.7 min | 15 min |
-| sampler | 3 | 1.9 to 2.3 min | 10 min |
-| kickback | 3 | 2.0 min | 15 min |
-| loop, noise | 3 each | 1.6 to 2.0 min | 10 min |
-| comparator | 3 | 0.9 min | 10 min |
-| thresholds | 60 (20 samples at three input common modes) | 0.4 to 0.6 min | 10 min |
-| bias_startup | 3 (and 3 with the planted start-up fault) | under 0.5 min | 10 min |
-| encoder_tb | 1 (no corners, and 1 with the planted logic fault) | under 0.5 min | 10 min |
-| switch_r, opamp_gain | 3 each | under 0.3 min | 10 min |
+| model | 3 (seven decks one after another) | 12 to 13 min | 60 min |
+| conversion | 4 | 7.5 to 12 min | 60 min |
+| ramp | 1 (six decks in parallel) | 9.1 min | 90 min |
+| startup | 3 | 5.0 to 7.4 min | 60 min |
+| gain | 14 (and 1 with the planted bias fault) | 1.9 to 3.6 min | 40 min |
+| settle | 4 | 2.4 to 2.6 min | 30 min |
+| references | 1 | 2.1 min | 40 min |
+| overstress | 3 | 1.7 to 1.8 min | 15 min |
+| flow | 1 (no corners) | 1.5 min | 15 min |
+| loop, noise | 3 each | 0.8 to 1.1 min | 10 min |
+| sampler | 3 | 0.7 to 0.9 min | 10 min |
+| kickback | 3 | 0.7 min | 15 min |
+| comparator | 3 | 0.4 min | 10 min |
+| bias_startup | 15 (3 corners, and 12 at the supply and temperature ends; 3 with the planted start-up fault) | 0.2 to 0.3 min | 10 min |
+| thresholds | 60 (20 samples at three input common modes) | 0.2 to 0.3 min | 10 min |
+| encoder_tb | 1 (no corners, and 1 with the planted logic fault) | under 0.1 min | 10 min |
+| switch_r, opamp_gain | 3 each | under 0.1 min | 10 min |
 
 The op-amp's overdrive and current come from the budget model (`model/budget.py`), which uses the
 kT/C bound, the slew-aware settling time tset2 = tslew + ts,ns, the moderate-inversion V'eff and
