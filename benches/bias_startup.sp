@@ -16,13 +16,15 @@ xref vddr 0 rvbp rvbn rvcp rvboostp rvboostn rvref_cm bias
 * Start pulse: 2 uA out of the copy's pg for 20 us from 0.9 ms, about a fifth of a core branch
 ikick xref.pg 0 pwl(0 0 0.9m 0 0.901m 2u 0.92m 2u 0.921m 0)
 
+* Gear at 5 ns steps throughout. A start-up that keeps pulling on the running core cycles at about
+* 150 ns, which gear damps away at 20 ns steps; at 5 ns the swing is within 10% of a 2 ns run.
+.option method=gear
+
 .control
 set num_threads=1
-* 20 ns steps throughout: a start-up that keeps pulling on the running core cycles at about 150 ns,
-* which 1 us steps step over. Only the last 0.3 ms is stored.
 save v(vbp) v(vbn) v(vcp) v(vboostp) v(vboostn) v(vref_cm)
 + v(rvbp) v(rvbn) v(rvcp) v(rvboostp) v(rvboostn) v(rvref_cm) i(vsupr) v(xbias.kick)
-tran 20n 1.2m 0.9m 20n
+tran 5n 1.2m 0.99m 5n
 * start-up pull gate over the last 0.1 ms, which tells that the start-up has let go of the core
 meas tran kick_v max v(xbias.kick) from=1.1e-3 to=1.2e-3
 * supply current of the started copy at the end, which tells that the pulse started it

@@ -46,20 +46,21 @@ Start-up figure of 13.7 us at ss
   The vboostp gap moved 1.4% over the last 5% of a slow ramp. The core and its feeds are now L = 4 um.
 
 Bias generator cycling at 1.9 V and -20 C
-  The 1/1 um start-up sense, with its gate on nb at about 0.69 V, could not sink the 0.42/20 um
-  load on slow, cold NMOS at 1.9 V. kick stayed high enough for start_pull to keep pulling pg, and
-  the loop from pg through the core, nb, the sense and kick back to the pull cycled at about
-  150 ns. At ss, 1.9 V, -20 C the bias lines swung 37 mV and kick between 0.43 and 0.82 V
-  (bias_startup deck at 20 ns steps). At tt and ff with 1.9 V and -20 C the lines held, but kick
-  sat at 0.64 and 0.14 V with the pull partly on. The bench had run only at the locked corners and
-  stepped at 1 us, which steps over the cycle. The sense is now coren1 at half width (10/4 um), so
-  it tracks the core's threshold and carries 3 to 7 uA against at most 0.8 uA of load. kick stays
-  below 12 mV and no line moves after the ramp at tt, ss and ff with 1.7 and 1.9 V and -20 and
-  85 C, at the seven crossed corners, and at fs with 1.9 V and -20 C (signoff sim of
-  bias_startup). The pull now lets go while the core still climbs, so the whole stage at ss is
-  ready one 0.2 us conversion later than before, 0.39 us after the ramp (startup deck). The
-  bias_startup deck now steps at 20 ns, and three rows hold the start-up time, kick and the line
-  swing at both ends of the supply and temperature ranges.
+  The 1/1 um start-up sense, with its gate on nb at about 0.69 V, could not sink the 0.42/20 um load
+  on slow, cold NMOS at 1.9 V. kick stayed high enough for start_pull to keep pulling pg, and the
+  loop from pg through the core, nb, the sense and kick back to the pull cycled at about 150 ns. At
+  ss, 1.9 V, -20 C the bias lines swung 43 mV and kick reached 0.84 V (bias_startup deck, gear at
+  5 ns steps). At tt and ff with 1.9 V and -20 C the lines held, but kick sat at 0.64 and 0.14 V with
+  the pull partly on. The bench had run only at the locked corners and stepped at 1 us, which steps
+  over the cycle. Gear at 20 ns steps damps the cycle away completely, and trapezoidal integration
+  is not used where a peak is read, so the deck runs gear at 5 ns, where the swing is within 10% of
+  a 2 ns run. The sense is now coren1 at half width (10/4 um), so it tracks the core's threshold and
+  carries 3 to 7 uA against at most 0.8 uA of load. kick stays below 12 mV and no line moves after
+  the ramp at tt, ss and ff with 1.7 and 1.9 V and -20 and 85 C, at the seven crossed corners, and
+  at fs with 1.9 V and -20 C (signoff sim of bias_startup). The pull now lets go while the core
+  still climbs, so the whole stage at ss is ready one 0.2 us conversion later than before, 0.39 us
+  after the ramp (startup deck). The three rows hold the start-up time, kick and the line swing at
+  both ends of the supply and temperature ranges.
 
 Switches, capacitors and next-stage load
 ----------------------------------------
