@@ -107,7 +107,7 @@ Results
 -------
 
 Every row below comes from one clean-clone run of the project's CI (``.ci/run``, which runs
-``signoff run`` on signoff/chronosettle.toml) at commit 89fa3aa. Corner names the worst one, with
+``signoff run`` on signoff/chronosettle.toml) at commit 1e5e7e6. Corner names the worst one, with
 its supply or sample where the row sets them. Source says what was simulated: the MDAC core's
 switches, capacitor array, op-amp and CMFB from their extracted layouts (capacitance only) with the
 rest from the schematic, or the real-number model, whose parameters come from block runs of the

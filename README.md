@@ -49,7 +49,7 @@ simulated from their schematics.
 
 The core blocks (switches, capacitor array, op-amp, CMFB) are simulated from their extracted layouts
 (capacitance only); bias, ladder, comparators and the wiring between blocks from the schematic. The
-figures below come from one clean-clone run of `.ci/run` at commit 89fa3aa on 8 cores, at tt
+figures below come from one clean-clone run of `.ci/run` at commit 1e5e7e6 on 8 cores, at tt
 (1.8 V, 27 C), ss (1.7 V, -20 C) and ff (1.9 V, 85 C), with the mismatch samples at tt; that run
 writes the full table to `build/signoff/chronosettle/spec/table.md`.
 
@@ -115,29 +115,29 @@ the bias lines moved. The other crossed figures come from the runs before those 
 `doc/design_review.rst` names the row that covers each review finding, and `doc/design_notes.rst`
 keeps every failure met on the way with its cause and fix.
 
-The clean-clone run took 30 minutes 19 seconds of wall time on 8 cores (26.6 minutes of simulation
-and 2.4 minutes for the three planted faults, the rest building and testing). Its CPU time was not
+The clean-clone run took 30 minutes 36 seconds of wall time on 8 cores (26.9 minutes of simulation
+and 2.0 minutes for the three planted faults, the rest building and testing). Its CPU time was not
 recorded. Its benches ran faster than in the run at 06e58f2, which took 50 minutes 31 seconds, the
 unchanged conversion decks among them, so part of that drop comes from the machine. Wall time of
-one run of each bench at 89fa3aa, with the other runs beside it:
+one run of each bench at 1e5e7e6, with the other runs beside it:
 
 | Bench | Runs | One run | Time-out |
 |---|---|---|---|
-| model | 3 (seven decks one after another) | 12 to 13 min | 60 min |
-| conversion | 4 | 7.5 to 12 min | 60 min |
-| ramp | 1 (six decks in parallel) | 9.1 min | 90 min |
-| startup | 3 | 5.0 to 7.4 min | 60 min |
-| gain | 14 (and 1 with the planted bias fault) | 1.9 to 3.6 min | 40 min |
-| settle | 4 | 2.4 to 2.6 min | 30 min |
-| references | 1 | 2.1 min | 40 min |
-| overstress | 3 | 1.7 to 1.8 min | 15 min |
-| flow | 1 (no corners) | 1.5 min | 15 min |
-| loop, noise | 3 each | 0.8 to 1.1 min | 10 min |
-| sampler | 3 | 0.7 to 0.9 min | 10 min |
-| kickback | 3 | 0.7 min | 15 min |
-| comparator | 3 | 0.4 min | 10 min |
-| bias_startup | 15 (3 corners, and 12 at the supply and temperature ends; 3 with the planted start-up fault) | 0.2 to 0.3 min | 10 min |
-| thresholds | 60 (20 samples at three input common modes) | 0.2 to 0.3 min | 10 min |
+| model | 3 (seven decks one after another) | 13 to 14 min | 60 min |
+| conversion | 4 | 7.7 to 13 min | 60 min |
+| ramp | 1 (six decks in parallel) | 8.6 min | 90 min |
+| startup | 3 | 6.4 to 7.1 min | 60 min |
+| gain | 14 (and 1 with the planted bias fault) | 2.0 to 3.8 min | 40 min |
+| settle | 4 | 1.9 to 2.9 min | 30 min |
+| references | 1 | 2.2 min | 40 min |
+| overstress | 3 | 1.9 to 2.1 min | 15 min |
+| flow | 1 (no corners) | 2.0 min | 15 min |
+| loop, noise | 3 each | 0.8 to 1.2 min | 10 min |
+| bias_startup | 15 (3 corners, and 12 at the supply and temperature ends; 3 with the planted start-up fault) | 0.7 to 0.9 min | 10 min |
+| sampler | 3 | 0.7 to 0.8 min | 10 min |
+| kickback | 3 | 0.7 to 0.8 min | 15 min |
+| comparator | 3 | 0.2 to 0.3 min | 10 min |
+| thresholds | 60 (20 samples at three input common modes) | 0.1 to 0.2 min | 10 min |
 | encoder_tb | 1 (no corners, and 1 with the planted logic fault) | under 0.1 min | 10 min |
 | switch_r, opamp_gain | 3 each | under 0.1 min | 10 min |
 
